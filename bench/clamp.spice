@@ -1,0 +1,55 @@
+VIEL clamp bench
+
+* input rail
+vsupply supply 0 {vdd}
+rsupply supply vin 0.5
+
+* operating case: output held at 1.2 V, gate driven
+vhold vout 0 1.2
+vdrive gate 0 1.8
+vsense gate gate_clamp 0
+xpass vin gate vout 0 viel_pass
+xclamp gate_clamp vout viel_clamp
+
+* power-up case: VAUX first, so input and output are still at 0 V
+vhold_up vout_up 0 0
+vin_up vin_up 0 0
+ipullup 0 gate_up 60u
+vsense_up gate_up gate_clamp_up 0
+xpass_up vin_up gate_up vout_up 0 viel_pass
+xclamp_up gate_clamp_up vout_up viel_clamp
+
+.control
+set num_threads=1
+save v(gate) i(vhold) i(vsense) v(gate_up) i(vsense_up)
+
+* read the gate-source voltage at the full pull-up
+let vgs_pullup_v = 999
+op
+if abs(i(vsense_up) - 60u) < 0.1u
+  let vgs_pullup_v = v(gate_up)
+end
+
+* find the gate voltage for 10 mA into the output
+let gate_op = -1
+dc vdrive 1.4 2.4 1m
+meas dc gate_op find v(gate) when i(vhold)=10m
+
+* hold the gate there and read the clamp current
+let i_op_ua = 999
+let vgs_op_v = 999
+if gate_op > 0
+  alter vdrive dc = gate_op
+  op
+  let i_out_ma = i(vhold) * 1e3
+  if abs(i_out_ma - 10) < 0.01
+    let i_op_ua = i(vsense) * 1e6
+    let vgs_op_v = v(gate) - 1.2
+  end
+end
+
+echo "vgs_op_v = $&vgs_op_v"
+echo "i_op_ua = $&i_op_ua"
+echo "vgs_pullup_v = $&vgs_pullup_v"
+.endc
+.end

@@ -1,0 +1,52 @@
+* VIEL loop gain
+.include cir/viel.spice
+.param iload=50u
+.param cext=10p
+
+* supplies, reference and load
+vin vin_source 0 {vdd}
+rvin vin_source vin 0.5
+vaux vaux_source 0 {vaux}
+rvaux vaux_source vaux 1
+vref vref_source 0 0.6
+rref vref_source vref 10k
+iload vout 0 {iload}
+cload vout 0 {cext}
+
+* voltage injection between divider tap and amplifier input
+xdut vin vaux vref vout 0 fb_div fb_amp viel_open
+vinject fb_amp fb_div dc 0 ac 1
+
+.control
+set num_threads=1
+save fb_div fb_amp
+ac dec 50 100 1g
+
+* loop gain and its continuous phase
+let loop = -v(fb_div)/v(fb_amp)
+let loop_mag = mag(loop)
+let loop_deg = 180/pi*cph(loop)
+
+* crossover, first and last falling crossing of unity
+let fc_first = -1
+let fc_last = -1
+meas ac fc_first when loop_mag=1 fall=1
+meas ac fc_last when loop_mag=1 fall=last
+
+* phase margin at the worse crossing, a failing value without a crossing
+let pm = -999
+if fc_first > 0 & fc_last > 0
+  meas ac deg_first find loop_deg at=fc_first
+  meas ac deg_last find loop_deg at=fc_last
+
+  * Wrap the lag into (-360, 0] so that a phase that rose through a right-half-plane pole counts as lag.
+  let lag_first = deg_first - 360*ceil(deg_first/360)
+  let lag_last = deg_last - 360*ceil(deg_last/360)
+  let pm = 180 + min(lag_first, lag_last)
+end
+let dc_gain_db = 20*log10(loop_mag[0])
+echo "pm_deg = $&pm"
+echo "fc_hz = $&fc_first"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

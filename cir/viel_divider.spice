@@ -1,0 +1,17 @@
+* VIEL feedback divider
+.subckt viel_divider vout fb vss
+
+* eight interleaved 3 kohm units, 24 kohm in all: 50 uA standing load at 1.2 V
+* w = 1.41 um for matching, l = 12.5 um
+xr1 vout n1 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr4 n3 fb vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr5 fb n5 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+xr8 n7 vss vss sky130_fd_pr__res_high_po w=1.41 l=12.5
+
+* feedforward across the upper half, 9.8 pF: zero near 1.4 MHz, phase lead at light-load crossover
+xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+.ends viel_divider

@@ -1,0 +1,5 @@
+* Output of 1.2 V behind 2 ohm, falling with load
+.subckt viel vin vaux vref vout vss
+vcore core vss 1.2
+rout core vout 2
+.ends viel

@@ -1,0 +1,5 @@
+* Output pin left open
+.subckt viel vin vaux vref vout vss
+vcore core vss 1.2
+rout core open 2
+.ends viel

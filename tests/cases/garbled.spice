@@ -1,0 +1,5 @@
+* Netlist with a resistor missing its nodes
+.subckt viel vin vaux vref vout vss
+eout vout vss vref vss 2
+rbroken 1k
+.ends viel

@@ -1,0 +1,379 @@
+# VIEL bench measurements on known circuits
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "bench"
+CASES = Path(__file__).resolve().parent / "cases"
+KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+
+
+# bench runner
+
+class Run:
+    def __init__(self, bench, case, returncode, log):
+        self.bench = bench
+        self.case = case
+        self.returncode = returncode
+        self.log = log
+        self.figures = {}
+        for line in log.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    self.figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+
+    def __getitem__(self, name):
+        assert name in self.figures, (
+            f"{self.bench} printed no {name} on {self.case}:\n{self.log[-3000:]}")
+        return self.figures[name]
+
+    def assert_clean(self):
+        assert self.returncode == 0, (
+            f"ngspice exited {self.returncode} on {self.bench}:\n{self.log[-3000:]}")
+
+
+def run_bench(folder, bench, case, vdd=1.8, replace=(), cell="viel", kit=False):
+    deck = (BENCHES / f"{bench}.spice").read_text()
+
+    # Change a default of the deck, as a sign-off row with its own value would
+    for old, new in replace:
+        assert old in deck, f"{bench}.spice has no line {old!r}"
+        deck = deck.replace(old, new)
+
+    # Keep the title first and put the sign-off header under it
+    title, _, body = deck.partition("\n")
+    header = [f".param vdd={vdd}", ".param vaux=3.3", ".temp 27"]
+    if kit:
+        header = [f".lib {KIT} tt", *header, f".include cir/{cell}.spice"]
+    (folder / "cir").mkdir()
+    shutil.copy(CASES / f"{case}.spice", folder / "cir" / f"{cell}.spice")
+    (folder / "bench.spice").write_text("\n".join([title, *header, body]))
+
+    result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    run = Run(bench, case, result.returncode, result.stdout + result.stderr)
+    shown = ", ".join(f"{name}={value:g}" for name, value in run.figures.items())
+    print(f"{bench} on {case} (exit {run.returncode}): {shown}")
+    return run
+
+
+# analytic loop gain
+
+def two_pole_margin(gain, pole_first, pole_second):
+    """Crossover in Hz and phase margin in degrees of gain/((1+s/p1)(1+s/p2))."""
+    a = 1 / (pole_first * pole_second) ** 2
+    b = 1 / pole_first ** 2 + 1 / pole_second ** 2
+    c = 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    lag = math.atan(crossover / pole_first) + math.atan(crossover / pole_second)
+    return crossover, 180 - math.degrees(lag)
+
+
+def resonant_margins(gain, pole_first, pole_second, resonance, quality):
+    """Falling unity crossings and their margins with a series resonance added."""
+    square = np.polynomial.Polynomial
+    poles = square([1, 1 / pole_first ** 2]) * square([1, 1 / pole_second ** 2])
+    peak = square([1, -1 / resonance ** 2]) ** 2 + square([0, 1 / (quality * resonance) ** 2])
+    roots = (poles * peak - gain ** 2).roots()
+
+    def magnitude(f):
+        lag = (1 + 1j * f / pole_first) * (1 + 1j * f / pole_second)
+        return gain / abs(lag * (1 - (f / resonance) ** 2 + 1j * f / (quality * resonance)))
+
+    crossings = []
+    for root in sorted(r.real for r in roots if abs(r.imag) < 1e-6 * abs(r) and r.real > 0):
+        f = math.sqrt(root)
+        if magnitude(1.001 * f) < 1:
+            lag = (math.atan(f / pole_first) + math.atan(f / pole_second)
+                   + math.atan2(f / (quality * resonance), 1 - (f / resonance) ** 2))
+            crossings.append((f, 180 - math.degrees(lag)))
+    return crossings
+
+
+# loop
+
+@pytest.mark.parametrize("case, pole_second", [("loop_pm52", 1e6), ("loop_pm76", 3.9e6)])
+def test_loop_two_poles(tmp_path, case, pole_second):
+    crossover, margin = two_pole_margin(1000, 1e3, pole_second)
+    run = run_bench(tmp_path, "loop", case)
+    run.assert_clean()
+    assert run["pm_deg"] == pytest.approx(margin, abs=1)
+    assert run["fc_hz"] == pytest.approx(crossover, rel=0.01)
+
+    # Read the gain at the first point, 100 Hz
+    low = 1000 / abs((1 + 1j * 100 / 1e3) * (1 + 1j * 100 / pole_second))
+    assert run["dc_gain_db"] == pytest.approx(20 * math.log10(low), abs=0.01)
+
+
+def test_loop_worse_of_two_crossings(tmp_path):
+    crossings = resonant_margins(1000, 1e3, 10e6, 4e6, 5)
+    assert len(crossings) == 2
+    run = run_bench(tmp_path, "loop", "loop_two_crossings")
+    run.assert_clean()
+    assert run["pm_deg"] == pytest.approx(min(m for _, m in crossings), abs=1)
+    assert run["fc_hz"] == pytest.approx(crossings[0][0], rel=0.01)
+
+
+def test_loop_gain_below_one(tmp_path):
+    run = run_bench(tmp_path, "loop", "loop_low_gain")
+    assert run["pm_deg"] == -999
+    assert run["fc_hz"] == -1
+    assert run["dc_gain_db"] == pytest.approx(20 * math.log10(0.5 / math.sqrt(1.01)), abs=0.01)
+
+
+def test_loop_positive_feedback(tmp_path):
+    run = run_bench(tmp_path, "loop", "loop_inverted")
+    run.assert_clean()
+    assert run["pm_deg"] < 0
+
+
+def test_loop_open_tap(tmp_path):
+    run = run_bench(tmp_path, "loop", "loop_open_tap")
+    assert run.returncode != 0
+    assert run["pm_deg"] == -999
+    assert "dc_gain_db" not in run.figures
+
+
+# psrr
+
+def test_psrr_low_pass(tmp_path):
+    # Corner of the low-pass, set in the case for 30 dB at 1 MHz
+    corner = 1e6 / math.sqrt(10 ** 3 - 1)
+    run = run_bench(tmp_path, "psrr", "psrr_rc")
+    run.assert_clean()
+    for name, frequency in [("psrr_1m_db", 1e6), ("psrr_10m_db", 10e6), ("psrr_worst_db", 1e3)]:
+        expected = 10 * math.log10(1 + (frequency / corner) ** 2)
+        assert run[name] == pytest.approx(expected, abs=0.2), name
+
+
+def test_psrr_divider(tmp_path):
+    run = run_bench(tmp_path, "psrr", "psrr_flat")
+    run.assert_clean()
+    for name in ("psrr_1m_db", "psrr_10m_db", "psrr_worst_db"):
+        assert run[name] == pytest.approx(40, abs=0.2), name
+
+
+# load step
+
+@pytest.mark.parametrize("case, dip_rise, dip_fall", [
+    ("load_rise", 30, 10),
+    ("load_fall", 12, 45),
+])
+def test_load_step_edges(tmp_path, case, dip_rise, dip_fall):
+    # Add the 1 ohm drop of the 9.95 mA step, which peaks with the dip at the ramp end
+    rise, fall = dip_rise + 9.95, dip_fall + 9.95
+    run = run_bench(tmp_path, "load_step", case)
+    run.assert_clean()
+    assert run["dev_rise_mv"] == pytest.approx(rise, abs=0.5)
+    assert run["dev_fall_mv"] == pytest.approx(fall, abs=0.5)
+    assert run["dev_mv"] == pytest.approx(max(rise, fall), abs=0.5)
+
+
+def test_load_step_open_output(tmp_path):
+    run = run_bench(tmp_path, "load_step", "dc_open_output")
+    assert run["dev_mv"] >= 999
+
+
+def test_load_step_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "load_step", "runaway_late")
+    assert run.returncode != 0
+    assert run["dev_mv"] == 999
+
+
+# line step
+
+@pytest.mark.parametrize("case, vdd, step_rise, step_fall, low, high", [
+    ("line_rise", 1.8, 20, 6, 1.7, 1.9),
+    ("line_fall", 1.8, 8, 25, 1.7, 1.9),
+    ("line_rise", 1.98, 20, 6, 1.78, 1.98),
+])
+def test_line_step_edges(tmp_path, case, vdd, step_rise, step_fall, low, high):
+    # Add the 10 mV static move of 50 mV/V over the 200 mV step
+    run = run_bench(tmp_path, "line_step", case, vdd=vdd)
+    run.assert_clean()
+    assert run["dev_mv"] == pytest.approx(max(step_rise, step_fall) + 10, abs=0.5)
+    assert run["vin_low_v"] == pytest.approx(low, abs=1e-4)
+    assert run["vin_high_v"] == pytest.approx(high, abs=1e-4)
+
+
+def test_line_step_open_output(tmp_path):
+    run = run_bench(tmp_path, "line_step", "dc_open_output")
+    assert run["dev_mv"] >= 999
+
+
+def test_line_step_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "line_step", "runaway_late")
+    assert run.returncode != 0
+    assert run["dev_mv"] == 999
+
+
+# start-up
+
+def lagged_start():
+    """Settling time in us and peak lag in V of a 2 us lag behind a 10 us ramp to 1.2 V."""
+    lag, ramp = 2.0, 10.0
+    error = 1.2 * lag / ramp * (1 - math.exp(-ramp / lag))
+    return lag * math.log(error / (0.02 * 1.2)), error
+
+
+@pytest.mark.parametrize("aux_first", [1, 0])
+def test_startup_settling(tmp_path, aux_first):
+    settle, error = lagged_start()
+    order = [(".param aux_first=1", f".param aux_first={aux_first}")]
+    run = run_bench(tmp_path, "startup", "startup_settle", replace=order)
+    run.assert_clean()
+
+    # The bench reports the last sample outside the band, at most 20 ns early
+    assert run["settle_us"] == pytest.approx(settle, abs=0.05)
+    assert run["vgs_max_v"] == pytest.approx(0.7 + error, abs=2e-3)
+    assert run["vout_final_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, final", [("startup_follow_vin", 1.8), ("startup_dead", 0.0)])
+def test_startup_wrong_level(tmp_path, case, final):
+    run = run_bench(tmp_path, "startup", case)
+    run.assert_clean()
+    assert run["settle_us"] == 999
+    assert run["vgs_max_v"] == 999
+    assert run["vout_final_v"] == pytest.approx(final, abs=1e-3)
+
+
+def test_startup_without_gate(tmp_path):
+    settle, _ = lagged_start()
+    run = run_bench(tmp_path, "startup", "startup_no_core")
+    assert "xdut.xcore.gate is not available" in run.log
+    assert run["vgs_max_v"] == 999
+    assert run["settle_us"] == pytest.approx(settle, abs=0.05)
+
+
+def test_startup_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "startup", "startup_runaway")
+    assert run.returncode != 0
+    assert run["settle_us"] == 999
+    assert run["vgs_max_v"] == 999
+
+
+# dc
+
+@pytest.mark.parametrize("case, low, high", [
+    ("dc_falling", 1.2 - 2 * 10e-3, 1.2 - 2 * 50e-6),
+    ("dc_rising", 1.19 + 2 * 50e-6, 1.19 + 2 * 10e-3),
+    ("dc_peak", 1.2 - 1e-3 * 5 ** 2, 1.2),
+])
+def test_dc_load_regulation(tmp_path, case, low, high):
+    run = run_bench(tmp_path, "dc", case)
+    run.assert_clean()
+    assert run["vout_min_v"] == pytest.approx(low, abs=1e-5)
+    assert run["vout_max_v"] == pytest.approx(high, abs=1e-5)
+
+
+def test_dc_without_bias_device(tmp_path):
+    run = run_bench(tmp_path, "dc", "dc_falling")
+    assert "xdut.xcore.xbias.xm8" in run.log
+    assert run["bias_ua"] == -1
+
+
+def test_dc_open_output(tmp_path):
+    run = run_bench(tmp_path, "dc", "dc_open_output")
+    for name in ("vout_min_v", "vout_max_v"):
+        assert not 1.0 < run[name] < 1.4, name
+
+
+# function
+
+def test_function_offset(tmp_path):
+    run = run_bench(tmp_path, "function", "function_offset")
+    run.assert_clean()
+    assert run["vout_err_pct"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_function_load_regulation(tmp_path):
+    # Output behind 1.2 ohm with 9.95 mA plus 24k in the settled load-up window
+    vout = (1.2 - 1.2 * 9.95e-3) / (1 + 1.2 / 24e3)
+    run = run_bench(tmp_path, "function", "function_load")
+    run.assert_clean()
+    assert run["vout_err_pct"] == pytest.approx(100 * (1.2 - vout) / 1.2, abs=0.01)
+
+
+def test_function_windows(tmp_path):
+    run = run_bench(tmp_path, "function", "function_windows")
+    run.assert_clean()
+    assert run["vout_err_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_function_dead(tmp_path):
+    # Output on 1 ohm to ground, pulled below it by the 9.95 mA step
+    parallel = 1 / (1 + 1 / 24e3)
+    run = run_bench(tmp_path, "function", "function_dead")
+    run.assert_clean()
+    assert run["vout_err_pct"] == pytest.approx(100 * (1.2 + 9.95e-3 * parallel) / 1.2, abs=0.01)
+
+
+def test_function_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "function", "startup_runaway")
+    assert run.returncode != 0
+    assert run["vout_err_pct"] == 999
+
+
+# quiescent current
+
+def test_iq_sources(tmp_path):
+    run = run_bench(tmp_path, "iq", "iq_sources")
+    run.assert_clean()
+    assert run["iq_ua"] == pytest.approx(42, abs=0.01)
+    assert run["ripple_mv"] == pytest.approx(0, abs=0.01)
+    assert run["vout_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_iq_resistors_and_ripple(tmp_path):
+    # Rail resistors behind the bench's 0.5 ohm and 1 ohm source resistors
+    current = 1e6 * (1.8 / (60e3 + 0.5) + 3.3 / (330e3 + 1))
+    run = run_bench(tmp_path, "iq", "iq_ripple")
+    run.assert_clean()
+    assert run["iq_ua"] == pytest.approx(current, abs=0.01)
+    assert run["ripple_mv"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_iq_dead(tmp_path):
+    run = run_bench(tmp_path, "iq", "iq_dead")
+    run.assert_clean()
+    assert run["iq_ua"] == 999
+    assert run["ripple_mv"] == 999
+
+
+def test_iq_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "iq", "startup_runaway")
+    assert run.returncode != 0
+    assert run["iq_ua"] == 999
+
+
+# bias operating point, with the kit's mirror devices
+
+def test_bias_op_sources(tmp_path):
+    run = run_bench(tmp_path, "bias_op", "bias_sources", cell="viel_bias", kit=True)
+    assert run["ib_ua"] == pytest.approx(5, abs=0.01)
+    assert run["iaux_ua"] == pytest.approx(8, abs=0.01)
+
+
+# broken netlists
+
+@pytest.mark.parametrize("bench, case", [
+    ("psrr", "loop_pm52"),
+    ("loop", "psrr_rc"),
+    ("dc", "garbled"),
+])
+def test_broken_netlist(tmp_path, bench, case):
+    run = run_bench(tmp_path, bench, case)
+    assert run.returncode != 0
+    assert run.figures == {}
