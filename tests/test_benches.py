@@ -180,17 +180,6 @@ def test_load_step_edges(tmp_path, case, dip_rise, dip_fall):
     assert run["dev_mv"] == pytest.approx(max(rise, fall), abs=0.5)
 
 
-def test_load_step_open_output(tmp_path):
-    run = run_bench(tmp_path, "load_step", "dc_open_output")
-    assert run["dev_mv"] >= 999
-
-
-def test_load_step_stopped_early(tmp_path):
-    run = run_bench(tmp_path, "load_step", "runaway_late")
-    assert run.returncode != 0
-    assert run["dev_mv"] == 999
-
-
 # line step
 
 @pytest.mark.parametrize("case, vdd, step_rise, step_fall, low, high", [
@@ -207,13 +196,17 @@ def test_line_step_edges(tmp_path, case, vdd, step_rise, step_fall, low, high):
     assert run["vin_high_v"] == pytest.approx(high, abs=1e-4)
 
 
-def test_line_step_open_output(tmp_path):
-    run = run_bench(tmp_path, "line_step", "dc_open_output")
+# both step benches
+
+@pytest.mark.parametrize("bench", ["load_step", "line_step"])
+def test_step_open_output(tmp_path, bench):
+    run = run_bench(tmp_path, bench, "dc_open_output")
     assert run["dev_mv"] >= 999
 
 
-def test_line_step_stopped_early(tmp_path):
-    run = run_bench(tmp_path, "line_step", "runaway_late")
+@pytest.mark.parametrize("bench", ["load_step", "line_step"])
+def test_step_stopped_early(tmp_path, bench):
+    run = run_bench(tmp_path, bench, "runaway_late")
     assert run.returncode != 0
     assert run["dev_mv"] == 999
 

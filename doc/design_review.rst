@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading the
+specification, the plan and the locked limits and working cases by hand.
+A second review of the plan added two cases (S1 and S2). The table keeps
+each finding, the fix taken into the first cut, and the bench or run that
+covers it. Figures are at tt on the schematic from the run
+``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a fresh
+clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, figure
+   * - R1
+     - Pass device at 10 mA, VIN = 1.62 V, 105 C: sized for -40 C, its
+       saturation voltage grows to 310 to 330 mV and rejection at 1 MHz
+       falls to 25 to 31 dB.
+     - breaks psrr_1mhz, line_step
+     - W = 3 mm, L = 0.5 um, sized at ss and 105 C: 0.14 V saturation
+       voltage and gm*ro of 48 at 10 mA with 0.38 V of headroom. Locked
+       corner ss_hot.
+     - psrr, line_step and dc at ss_hot: rejection at 1 MHz 37.7 dB worst
+       (ss_hot, 50 uA), 40.6 dB at tt.
+   * - R2
+     - Load step with 1 us edges: the weak-inversion part of the
+       gate-source change outruns the loop, 125 to 142 mV at slow and hot.
+     - breaks load_step
+     - 50 uA divider, crossover 1.3 to 2.2 MHz, feedforward capacitor of
+       9.8 pF across the upper divider half.
+     - load_step at every corner: 71.8 mV at tt, 100.0 mV at ss_hot.
+   * - R3
+     - Zero external load: with a 25 uA divider the margin falls to 25 to
+       35 degrees, and an averaged iq hides ringing.
+     - hides an oscillation
+     - 50 uA divider; project row phase_margin_no_load (at least 40
+       degrees); iq prints the output ripple.
+     - loop at iload = 0: 58.0 degrees at tt, 41.2 degrees worst (ff_hot,
+       200 pF); iq ripple below 1 uV at tt.
+   * - R4
+     - The split-length equations assume a fixed tail node; only part of
+       the Cc current reaches the first-stage output.
+     - risks phase_margin, model_agreement
+     - Source-side half seven times longer than the drain-side half (3.5
+       and 0.5 um) instead of three, which also raises the split node's
+       conductance for the local loop (see the notes). The model with the
+       tail node is not built yet and stands in the pending list.
+     - loop at every corner: 70.3 degrees at tt (50 uA), 64.7 degrees worst.
+       model_agreement pending.
+   * - R5
+     - Clamp window under 2x in W/L when tested 100 mV above the
+       operating point.
+     - risks clamp_current, gate stress
+     - Clamp tested at the operating gate voltage for 10 mA. Two lvt diodes
+       of W = 8 um, L = 0.5 um. The pull-up stays a bounded current source.
+     - clamp: 0.010 uA at tt, 0.091 uA at ff_hot; startup vgs_max_v 1.30 V
+       at tt, 1.38 V worst. Clamp alone with 60 uA forced at ss, -40 C with
+       passives low, outside CI: 1.528 V.
+   * - R6
+     - Power-down with VAUX first: a deep n-well on VAUX forward-biases the
+       p-well junction and the parasitic PNP injects into the substrate.
+     - latch-up risk
+     - The deep n-well and the body of the pass device and clamp are tied to
+       VOUT in viel_pass.
+     - The power-down run in both orders has not been made yet; it stands in
+       the pending list.
+   * - R7
+     - Slow VAUX ramp or DC operating point leaves the bias at zero current.
+     - hides a dead bias
+     - Start-up circuit in viel_bias. bias_start runs at 10 us and 1 ms
+       ramps, dc prints the bias current, and bias_op starts from the
+       zero-current state (project row bias_dc_start).
+     - bias_start: 0 us at both ramps at every corner; bias_op 2.76 uA
+       (ss_cold) and 5.73 uA (ff_hot); dc bias_ua 3.99 uA at tt. A removed
+       start-up device still passes bias_op through gmin stepping, so the
+       1 ms ramp is what proves start-up.
+   * - R8
+     - Output noise from 10 Hz to 10 MHz reaches 63 to 75 uV with a 10 kohm
+       reference source and 20 nV/rtHz.
+     - breaks output_noise (stretch)
+     - 50 uA divider, 40 uA first stage, the reference source noiseless in
+       VIEL's own figure.
+     - The model and its noise figure are not built yet (pending).
+   * - R9
+     - Rejection margin at 50 uA and 1 mA not budgeted.
+     - risks psrr_1mhz margin
+     - Rejection run at 50 uA, 1 mA and 10 mA at every corner.
+     - psrr: 40.6 to 42.8 dB at tt over the three loads, 37.7 dB worst
+       (ss_hot, 50 uA).
+   * - R10
+     - A 200 mV step from 1.80 V leaves the input range.
+     - measures outside the specification
+     - Steps per corner: 1.70 to 1.90 V at tt, 1.62 to 1.82 V at ss, 1.98 to
+       1.78 V at ff, derived from the corner's VIN in the deck.
+     - line_step: 0.20 mV at tt, 0.29 mV worst.
+   * - S1
+     - Start-up rows pass when the bias never starts or VOUT sticks at a
+       wrong level, because settle_us is measured against the circuit's own
+       final value.
+     - hides a dead macro
+     - bias_start prints a failing settle_us unless the final bias current is
+       in 2.2 to 7.5 uA and VOUT within 3 % of 1.2 V; startup unless VOUT is
+       within 3 % of 1.2 V; iq unless the mean VOUT is.
+     - Known-answer tests with an output that follows VIN and one stuck at
+       0 V both read 999. startup at tt: 0 us in all four cases, 0.006 us
+       worst (ss_cold).
+   * - S2
+     - No limit on the load capacitance on VOUT; 200 pF more moves the
+       light-load output pole to the crossover.
+     - hides a margin loss
+     - The port table allows up to 200 pF external. loop and load_step run
+       at 200 pF too (project rows phase_margin_cext, load_step_cext and the
+       200 pF case of phase_margin_no_load).
+     - 58.1 degrees at tt (50 uA), 51.6 degrees worst (ff_hot); load step
+       71.0 mV at tt, 98.2 mV worst.
