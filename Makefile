@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/viel.toml
 
-.PHONY: all deps sim test signoff clean
+.PHONY: all deps sim test signoff crossings clean
 
 all: test
 
@@ -24,6 +24,17 @@ signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# crossings outside CI: fast devices with low rails and cold, then each corner with the other passives
+# A row missed at a crossing makes signoff sim exit non-zero; the sweep goes on so that every case is recorded.
+CROSS_BENCHES := dc loop psrr load_step line_step iq startup bias_start function power_down
+crossings:
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_hot --at vdd=1.62 --at vaux=2.97 --samples 0 --out build/crossings/ff_low_rails
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) clamp bias_op --corner ff_hot --at temp=-40 --samples 0 --out build/crossings/ff_cold
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ss_cold,ss_hot --samples 0 --out build/crossings/ss
+	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_hot --samples 0 --out build/crossings/ff
+	-$(PYTHON) scripts/passive_swap.py build/crossings/ss low
+	-$(PYTHON) scripts/passive_swap.py build/crossings/ff high
 
 clean:
 	rm -rf build

@@ -34,8 +34,9 @@ xmp3 out ibn vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=6 ad=1.16 as=1.16 
 * gm1/Cc puts the crossover near 1.3 MHz at 50 uA
 xcc out splitr sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
-* gate to ground, 8 pF
+* gate to ground, 12 pF
 * At heavy load the follower bootstraps the pass device's gate capacitance, and the local loop
-* through Cc, the split node and the second stage rings near 30 MHz; this capacitor keeps it damped.
-xcg out vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* through Cc, the split node and the second stage rings near 25 MHz; this capacitor keeps it damped.
+* 8 pF left a second unity crossing at ff, -40 C, 10 mA with 200 pF on VOUT.
+xcg out vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 .ends viel_erramp

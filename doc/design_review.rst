@@ -68,8 +68,10 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
      - latch-up risk
      - The deep n-well and the body of the pass device and clamp are tied to
        VOUT in viel_pass.
-     - The power-down run in both orders has not been made yet; it stands in
-       the pending list.
+     - power_down at every corner in both orders (project rows
+       power_down_gate_source and power_down_output): VOUT never falls
+       more than 2 mV below ground, and the gate-source voltage stays at or
+       below 1.39 V.
    * - R7
      - Slow VAUX ramp or DC operating point leaves the bias at zero current.
      - hides a dead bias
@@ -119,3 +121,61 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
        200 pF case of phase_margin_no_load).
      - 58.1 degrees at tt (50 uA), 51.6 degrees worst (ff_hot); load step
        71.0 mV at tt, 98.2 mV worst.
+
+Crossings and power-down
+------------------------
+
+The crossings were run once outside CI by ``make crossings`` on
+2026-12-24, on the schematic with mismatch off. The fast corner was run
+with both rails at their minimum (VIN 1.62 V, VAUX 2.97 V, 105 C) and at
+-40 C. Each slow corner was run with low passives and the fast corner with
+high passives, by rerunning signoff's generated decks with the other
+resistor and capacitor includes (``scripts/passive_swap.py``). The bias
+and the clamp were also run alone at these crossings while they were
+designed. Every row held its limit in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, low rails, 105 C
+     - ff, -40 C
+     - ss, low passives
+     - ff, high passives
+   * - Phase margin, 50 uA and 10 mA
+     - 64.5 deg
+     - 72.0 deg
+     - 65.1 deg
+     - 65.3 deg
+   * - Phase margin, no load, 200 pF
+     - 41.0 deg
+     - 48.4 deg
+     - 41.4 deg
+     - 42.3 deg
+   * - Load step
+     - 85.2 mV
+     - 53.6 mV
+     - 84.1 mV
+     - 102.4 mV
+   * - Rejection at 1 MHz
+     - 38.9 dB
+     - 43.4 dB
+     - 38.9 dB
+     - 39.5 dB
+   * - Gate-source voltage, power-up
+     - 1.24 V
+     - 1.31 V
+     - 1.41 V
+     - 1.20 V
+
+The quiescent current rises above 150 uA at the fast hot corner (156.6 uA
+with its own rails, 152.4 uA with both rails low) and at ss, 105 C with low
+passives (154.6 uA), where the bias runs at 5.7 uA instead of 4 uA. The
+specification holds the quiescent current at typical only, where it is
+118.8 uA. Mismatch was not run at the crossings.
+
+The fast cold crossing first showed a second unity crossing of the loop
+gain at 10 mA with 200 pF (see the note on the local compensation loop).
+It was mended with a larger gate capacitor and is kept as the project row
+phase_margin_fast_cold. Power-down in both orders is now a bench of its
+own with two project rows, run at every corner in CI.

@@ -29,12 +29,18 @@ the phase of the outer loop gain rising through 40 MHz.
 Fix
 ---
 
-- An 8 pF MIM capacitor from the gate to ground keeps a gate capacitance
-  that the follower cannot bootstrap, which holds the local crossover down.
+- A MIM capacitor from the gate to ground keeps a gate capacitance that
+  the follower cannot bootstrap, which holds the local crossover down. It
+  was 8 pF at first. The crossing run with fast devices at -40 C, 10 mA and
+  200 pF on VOUT then still showed the local resonance near 25 MHz rising
+  0.5 dB above unity with the lag past 180 degrees (the loop bench read a
+  second crossing and -53 degrees), so it is now 12 pF, and that case is
+  the project row phase_margin_fast_cold.
 - The drain-side half of the pair is now 0.5 um and the source-side half
   3.5 um, with the same total length. The split node's conductance rises by
   about 40 % at the same first-stage gm.
 
-The load step now deviates by 47 to 86 mV across the four corners. The
-load-step, iq (ripple) and function benches are the ones that show this
-kind of instability, and each of them runs at every corner.
+The loop bench sees this kind of instability only where the local
+resonance makes a second unity crossing, so the load-step, iq (ripple) and
+function benches, which run at every corner, are the ones that show it in
+the time domain.

@@ -1,0 +1,45 @@
+* VIEL power-down in either supply order
+.include cir/viel.spice
+.param aux_first=1
+
+* both rails up in 10 us, then down in 10 us each, the second 20 us after the first
+.param t_aux_down={aux_first == 1 ? 40u : 70u}
+.param t_vin_down={aux_first == 1 ? 70u : 40u}
+
+* supplies and reference; the reference follows VAUX
+vin vin_source 0 pwl(0 0 10u {vdd} {t_vin_down} {vdd} {t_vin_down + 10u} 0)
+rvin vin_source vin 0.5
+vaux vaux_source 0 pwl(0 0 10u {vaux} {t_aux_down} {vaux} {t_aux_down + 10u} 0)
+rvaux vaux_source vaux 1
+vref vref_source 0 pwl(0 0 10u 0.6 {t_aux_down} 0.6 {t_aux_down + 10u} 0)
+rref vref_source vref 10k
+rload vout 0 24k
+cload vout 0 10p
+xdut vin vaux vref vout 0 viel
+
+.control
+set num_threads=1
+save vout vin xdut.xcore.gate
+tran 10n 150u 0 20n
+
+* worst gate-source voltage and output excursions once both rails were up
+let vgs_max = 999
+let vout_min = -999
+let vout_above_vin = 999
+let gate_source = v(xdut.xcore.gate) - v(vout)
+let above = v(vout) - v(vin)
+meas tran vout_up find v(vout) at=35u
+meas tran vgs_max max gate_source from=30u
+meas tran vout_min min v(vout) from=30u
+meas tran vout_above_vin max above from=30u
+
+* a regulator that never came up has not been powered down
+if vout_up < 1.164 | vout_up > 1.236
+  let vgs_max = 999
+  let vout_min = -999
+end
+echo "vgs_max_v = $&vgs_max"
+echo "vout_min_v = $&vout_min"
+echo "vout_above_vin_v = $&vout_above_vin"
+.endc
+.end
