@@ -7,7 +7,7 @@ A second review of the plan added two cases (S1 and S2). The table keeps
 each finding, the fix taken into the first cut, and the bench or run that
 covers it. Figures are at tt on the schematic from the run
 ``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a fresh
-clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
+clone of commit aa76896 on 2026-12-24, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
      - W = 3 mm, L = 0.5 um, sized at ss and 105 C: 0.14 V saturation
        voltage and gm*ro of 48 at 10 mA with 0.38 V of headroom. Locked
        corner ss_hot.
-     - psrr, line_step and dc at ss_hot: rejection at 1 MHz 37.7 dB worst
+     - psrr, line_step and dc at ss_hot: rejection at 1 MHz 37.6 dB worst
        (ss_hot, 50 uA), 40.6 dB at tt.
    * - R2
      - Load step with 1 us edges: the weak-inversion part of the
@@ -34,14 +34,14 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
      - breaks load_step
      - 50 uA divider, crossover 1.3 to 2.2 MHz, feedforward capacitor of
        9.8 pF across the upper divider half.
-     - load_step at every corner: 71.8 mV at tt, 100.0 mV at ss_hot.
+     - load_step at every corner: 75.0 mV at tt, 104.5 mV at ss_hot.
    * - R3
      - Zero external load: with a 25 uA divider the margin falls to 25 to
        35 degrees, and an averaged iq hides ringing.
      - hides an oscillation
      - 50 uA divider; project row phase_margin_no_load (at least 40
        degrees); iq prints the output ripple.
-     - loop at iload = 0: 58.0 degrees at tt, 41.2 degrees worst (ff_hot,
+     - loop at iload = 0: 57.5 degrees at tt, 40.7 degrees worst (ff_hot,
        200 pF); iq ripple below 1 uV at tt.
    * - R4
      - The split-length equations assume a fixed tail node; only part of
@@ -51,7 +51,7 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
        and 0.5 um) instead of three, which also raises the split node's
        conductance for the local loop (see the notes). The model with the
        tail node is not built yet and stands in the pending list.
-     - loop at every corner: 70.3 degrees at tt (50 uA), 64.7 degrees worst.
+     - loop at every corner: 69.5 degrees at tt (50 uA), 63.9 degrees worst.
        model_agreement pending.
    * - R5
      - Clamp window under 2x in W/L when tested 100 mV above the
@@ -71,7 +71,7 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
      - power_down at every corner in both orders (project rows
        power_down_gate_source and power_down_output): VOUT never falls
        more than 2 mV below ground, and the gate-source voltage stays at or
-       below 1.39 V.
+       below 1.39 V (1.31 V at tt).
    * - R7
      - Slow VAUX ramp or DC operating point leaves the bias at zero current.
      - hides a dead bias
@@ -93,7 +93,7 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
      - Rejection margin at 50 uA and 1 mA not budgeted.
      - risks psrr_1mhz margin
      - Rejection run at 50 uA, 1 mA and 10 mA at every corner.
-     - psrr: 40.6 to 42.8 dB at tt over the three loads, 37.7 dB worst
+     - psrr: 40.6 to 42.8 dB at tt over the three loads, 37.6 dB worst
        (ss_hot, 50 uA).
    * - R10
      - A 200 mV step from 1.80 V leaves the input range.
@@ -110,7 +110,7 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
        in 2.2 to 7.5 uA and VOUT within 3 % of 1.2 V; startup unless VOUT is
        within 3 % of 1.2 V; iq unless the mean VOUT is.
      - Known-answer tests with an output that follows VIN and one stuck at
-       0 V both read 999. startup at tt: 0 us in all four cases, 0.006 us
+       0 V both read 999. startup at tt: 0 us in all four cases, 0.19 us
        worst (ss_cold).
    * - S2
      - No limit on the load capacitance on VOUT; 200 pF more moves the
@@ -119,8 +119,8 @@ clone of commit e8b19f0 on 2026-12-24, unless the entry says otherwise.
      - The port table allows up to 200 pF external. loop and load_step run
        at 200 pF too (project rows phase_margin_cext, load_step_cext and the
        200 pF case of phase_margin_no_load).
-     - 58.1 degrees at tt (50 uA), 51.6 degrees worst (ff_hot); load step
-       71.0 mV at tt, 98.2 mV worst.
+     - 57.6 degrees at tt (50 uA), 51.0 degrees worst (ff_hot); load step
+       74.1 mV at tt, 102.9 mV worst.
 
 Crossings and power-down
 ------------------------

@@ -24,8 +24,9 @@ A 9.8 pF MIM capacitor across the upper half of the divider places a zero
 of the feedback factor near 1.4 MHz and its pole near 2.7 MHz. It gives
 14 degrees of lead at the light-load crossover, and it doubles the loop
 gain above 3 MHz, which also improves the load step and the rejection at
-1 MHz. With it, and with the larger pair and Cc of the offset fix, the run
-``signoff run signoff/viel.toml`` of 2026-12-24 gives a zero-load margin of
-53.6 degrees at ff_hot with 10 pF and 41.2 degrees with the largest allowed
-200 pF of external capacitance. The 200 pF limit of the port table comes
+1 MHz. With it, and with the larger pair and Cc of the offset fix and the 12 pF
+gate capacitor, the run of ``signoff run signoff/viel.toml`` that
+``bash .ci/run`` made on commit aa76896 gives a zero-load margin of 40.7
+degrees at ff_hot with the largest allowed 200 pF of external capacitance,
+which is the smallest margin the design has against its own limit. The 200 pF limit of the port table comes
 from this case, since 470 pF gave 42 degrees at 50 uA and ff_hot.

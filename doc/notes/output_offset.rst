@@ -24,6 +24,7 @@ Fix
 The pair is now W/L = 48/4 a side (190 um2) and the mirror 20/4 a side at the
 same current density (80 um2), with the second stage on the mirror's density.
 The pair's gm rose, so Cc went from 3.2 pF to 8 pF to keep the crossover near
-1.3 MHz. The same 24 samples give 7.7 mV sigma, and the sign-off run of
-2026-12-24 gives 1.1837 to 1.2153 V over 30 samples at each of the four
+1.3 MHz. The same 24 samples give 7.7 mV sigma, and the run of
+``signoff run signoff/viel.toml`` that ``bash .ci/run`` made on commit
+aa76896 gives 1.1837 to 1.2153 V over the 30 samples at each of the four
 corners.

@@ -21,19 +21,19 @@ The lineage of this design used a charge pump above the input rail and a pre-reg
 
 ## Results
 
-Every figure below comes from the schematic (every MOS with junction areas, estimated wire loads), from the run of `signoff run signoff/viel.toml` that `bash .ci/run` made in a fresh clone of commit e8b19f0 on 2026-12-24 (the configuration of kind models, whole). Later commits changed no circuit. The worst value is taken over the four locked corners and, for the output rows, over 30 fixed-seed mismatch samples at each corner. No block is drawn yet, so no figure is from an extracted layout. The full table is written to `build/signoff/viel/spec/table.md` by each run.
+Every figure below comes from the schematic (every MOS with junction areas, estimated wire loads), from the run of `signoff run signoff/viel.toml` that `bash .ci/run` made in a fresh clone of commit aa76896 on 2026-12-24 (the configuration of kind models, whole). Later commits changed no circuit. The worst value is taken over the four locked corners and, for the output rows, over 30 fixed-seed mismatch samples at each corner. No block is drawn yet, so no figure is from an extracted layout. The full table is written to `build/signoff/viel/spec/table.md` by each run.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
 | Output, lowest (output_low) | ≥ 1.164 V | 1.1845 V | 1.1837 V (ss_cold, sample 18) | met, schematic |
 | Output, highest (output_high) | ≤ 1.236 V | 1.2145 V | 1.2153 V (ss_cold, sample 4) | met, schematic |
-| Phase margin at 50 uA and 10 mA | ≥ 45° | 70.3° | 64.7° (ff_hot, 50 uA) | met, schematic |
-| Load step 50 uA to 10 mA, 1 us edges | ≤ 120 mV | 71.8 mV | 100.0 mV (ss_hot) | met, schematic |
-| Rejection at 1 MHz (50 uA, 1 mA, 10 mA) | ≥ 30 dB | 40.6 dB | 37.7 dB (ss_hot, 50 uA) | met, schematic |
+| Phase margin at 50 uA and 10 mA | ≥ 45° | 69.5° | 63.9° (ff_hot, 50 uA) | met, schematic |
+| Load step 50 uA to 10 mA, 1 us edges | ≤ 120 mV | 75.0 mV | 104.5 mV (ss_hot) | met, schematic |
+| Rejection at 1 MHz (50 uA, 1 mA, 10 mA) | ≥ 30 dB | 40.6 dB | 37.6 dB (ss_hot, 50 uA) | met, schematic |
 | Line step 200 mV in 2 us | ≤ 40 mV | 0.20 mV | 0.29 mV (ss_hot, 10 mA) | met, schematic |
 | Quiescent current, both rails, no load | ≤ 150 uA | 118.8 uA | (typical only) | met, schematic |
-| Start-up settling, both orders, 50 uA and 10 mA | ≤ 20 us | 0 us | 0.006 us (ss_cold, VIN first, 10 mA) | met, schematic |
-| Rejection at 10 MHz (stretch) | ≥ 20 dB | 27.4 dB | 23.8 dB (ss_hot, 1 mA) | met, schematic |
+| Start-up settling, both orders, 50 uA and 10 mA | ≤ 20 us | 0 us | 0.19 us (ss_cold, VIN first, 10 mA) | met, schematic |
+| Rejection at 10 MHz (stretch) | ≥ 20 dB | 25.7 dB | 22.3 dB (ss_hot, 1 mA) | met, schematic |
 | Output noise, 10 Hz to 10 MHz (stretch, model) | ≤ 60 uVrms | | | not built (model) |
 | Function at typical | ≤ 3 % | 0.001 % | | met, schematic |
 | Function at every corner | ≤ 3 % | 0.001 % | 0.003 % (ss_hot) | met, schematic |
@@ -46,12 +46,15 @@ Project rows, from the same run:
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| Phase margin with no external load, 10 pF and 200 pF on VOUT | ≥ 40° | 58.0° / 46.2° | 41.2° (ff_hot, 200 pF) | met, schematic |
-| Phase margin at 50 uA and 10 mA with 200 pF on VOUT | ≥ 45° | 58.1° | 51.6° (ff_hot, 50 uA) | met, schematic |
-| Load step with 200 pF on VOUT | ≤ 120 mV | 71.0 mV | 98.2 mV (ss_hot) | met, schematic |
+| Phase margin with no external load, 10 pF and 200 pF on VOUT | ≥ 40° | 57.5° / 45.8° | 40.7° (ff_hot, 200 pF) | met, schematic |
+| Phase margin at 50 uA and 10 mA with 200 pF on VOUT | ≥ 45° | 57.6° | 51.0° (ff_hot, 50 uA) | met, schematic |
+| Load step with 200 pF on VOUT | ≤ 120 mV | 74.1 mV | 102.9 mV (ss_hot) | met, schematic |
+| Phase margin at ff, −40 °C, 50 uA and 10 mA, 10 pF and 200 pF | ≥ 45° | | 58.8° (200 pF, 50 uA) | met, schematic |
 | Bias from a zero-current operating point (ss_cold, ff_hot) | 2.2 to 7.5 uA | | 2.76 uA (ss_cold), 5.73 uA (ff_hot) | met, schematic |
+| Gate-source voltage during power-down, either order | ≤ 1.8 V | 1.31 V | 1.39 V (ss_cold, VIN first) | met, schematic |
+| Lowest output during power-down, either order | ≥ −0.2 V | −13 uV | −0.96 mV (ff_hot, VAUX first) | met, schematic |
 
-What is still open, with its reason, is listed in `signoff/pending`, which CI prints.
+What is still open, with its reason, is listed in `signoff/pending`, which CI prints. The crossings of the corners (fast devices with both rails low and at −40 °C, each process corner with the opposite passives) were run once outside CI by `make crossings`, and their figures are in `doc/design_review.rst`.
 
 ## Ports
 
