@@ -26,6 +26,7 @@ tran 10n 150u 0 20n
 let vgs_max = 999
 let vout_min = -999
 let vout_above_vin = 999
+let vout_up = -1
 let gate_source = v(xdut.xcore.gate) - v(vout)
 let above = v(vout) - v(vin)
 meas tran vout_up find v(vout) at=35u
@@ -33,8 +34,9 @@ meas tran vgs_max max gate_source from=30u
 meas tran vout_min min v(vout) from=30u
 meas tran vout_above_vin max above from=30u
 
-* a regulator that never came up has not been powered down
-if vout_up < 1.164 | vout_up > 1.236
+* a regulator that never came up, or a run that stopped before both rails were down, fails
+let run_end = time[length(time)-1]
+if vout_up < 1.164 | vout_up > 1.236 | run_end < 149.9u
   let vgs_max = 999
   let vout_min = -999
 end

@@ -257,6 +257,36 @@ def test_startup_stopped_early(tmp_path):
     assert run["vgs_max_v"] == 999
 
 
+# power-down
+
+@pytest.mark.parametrize("aux_first, above", [
+    # VIN first: the 2 us lag trails a 0.12 V/us fall of the target while VIN reaches 0 V
+    (0, 2 * 0.12 * (1 - math.exp(-10 / 2))),
+    # VAUX first: the output has decayed before VIN falls
+    (1, 0.0),
+])
+def test_power_down_orders(tmp_path, aux_first, above):
+    run = run_bench(tmp_path, "power_down", "startup_settle",
+                    replace=[(".param aux_first=1", f".param aux_first={aux_first}")])
+    run.assert_clean()
+    assert run["vgs_max_v"] == pytest.approx(0.7, abs=5e-3)
+    assert run["vout_min_v"] == pytest.approx(0.0, abs=5e-3)
+    assert run["vout_above_vin_v"] == pytest.approx(above, abs=5e-3)
+
+
+def test_power_down_never_up(tmp_path):
+    run = run_bench(tmp_path, "power_down", "startup_dead")
+    assert run["vgs_max_v"] == 999
+    assert run["vout_min_v"] == -999
+
+
+def test_power_down_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "power_down", "power_down_runaway")
+    assert run.returncode != 0
+    assert run["vgs_max_v"] == 999
+    assert run["vout_min_v"] == -999
+
+
 # dc
 
 @pytest.mark.parametrize("case, low, high", [
