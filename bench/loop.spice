@@ -44,8 +44,30 @@ if fc_first > 0 & fc_last > 0
   let lag_last = deg_last - 360*ceil(deg_last/360)
   let pm = 180 + min(lag_first, lag_last)
 end
+
+* gain margin at the first 180 degrees of lag above the crossover
+* Where the lag never gets there, the attenuation at the top of the sweep is a
+* lower bound, unless the gain has crossed unity again.
+let gm = -999
+let f180 = -1
+if fc_first > 0
+  let lag_deg = 360*ceil(deg_first/360) - loop_deg
+  if 180 + lag_first > 0
+    meas ac f180 when lag_deg=180 cross=1 from=$&fc_first
+    if f180 > fc_first
+      meas ac gain_180 find loop_mag at=f180
+      let gm = -20*log10(gain_180)
+    else
+      if fc_last = fc_first
+        let gm = -20*log10(loop_mag[length(loop_mag)-1])
+      end
+    end
+  end
+end
 let dc_gain_db = 20*log10(loop_mag[0])
 echo "pm_deg = $&pm"
+echo "gm_db = $&gm"
+echo "f180_hz = $&f180"
 echo "fc_hz = $&fc_first"
 echo "dc_gain_db = $&dc_gain_db"
 .endc

@@ -42,8 +42,10 @@ let t_last_out = vecmax(time * outside * after)
 * gate that never rose has not met the clamp.
 let settle = 999
 let vgs_max = 999
+let vout_peak = 999
 let t_end = vecmax(time)
 if t_end > t_stop - 10n & v_final > 1.164 & v_final < 1.236
+  let vout_peak = vecmax(v(vout))
   let vgs_max = vecmax(v(xdut.xcore.gate) - v(vout))
   let settle = (t_last_out - t_later) * 1e6
   if settle < 0
@@ -52,6 +54,7 @@ if t_end > t_stop - 10n & v_final > 1.164 & v_final < 1.236
 end
 echo "settle_us = $&settle"
 echo "vgs_max_v = $&vgs_max"
+echo "vout_peak_v = $&vout_peak"
 echo "vout_final_v = $&v_final"
 .endc
 .end

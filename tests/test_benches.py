@@ -1,6 +1,7 @@
 # VIEL bench measurements on known circuits
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -12,7 +13,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "bench"
 CASES = Path(__file__).resolve().parent / "cases"
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 
 
@@ -43,6 +43,16 @@ class Run:
             f"ngspice exited {self.returncode} on {self.bench}:\n{self.log[-3000:]}")
 
 
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's device models cannot be found")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"no kit model library at {library}")
+    return library
+
+
 def run_bench(folder, bench, case, vdd=1.8, replace=(), cell="viel", kit=False):
     deck = (BENCHES / f"{bench}.spice").read_text()
 
@@ -55,7 +65,7 @@ def run_bench(folder, bench, case, vdd=1.8, replace=(), cell="viel", kit=False):
     title, _, body = deck.partition("\n")
     header = [f".param vdd={vdd}", ".param vaux=3.3", ".temp 27"]
     if kit:
-        header = [f".lib {KIT} tt", *header, f".include cir/{cell}.spice"]
+        header = [f".lib {kit_library()} tt", *header, f".include cir/{cell}.spice"]
     (folder / "cir").mkdir()
     shutil.copy(CASES / f"{case}.spice", folder / "cir" / f"{cell}.spice")
     (folder / "bench.spice").write_text("\n".join([title, *header, body]))
@@ -101,6 +111,27 @@ def resonant_margins(gain, pole_first, pole_second, resonance, quality):
     return crossings
 
 
+def loop_response(frequency, gain, poles, resonance=None):
+    """Loop gain of buffered real poles, with an optional second-order resonance in series."""
+    response = gain / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
+    if resonance:
+        centre, quality = resonance
+        ratio = frequency / centre
+        response = response / (1 - ratio ** 2 + 1j * ratio / quality)
+    return response
+
+
+def gain_margin(response, top=1e9):
+    """Gain margin in dB at the first 180 degrees of lag above the first unity crossing."""
+    frequency = np.logspace(2, math.log10(top), 200001)
+    loop = response(frequency)
+    lag = -np.degrees(np.unwrap(np.angle(loop)))
+    above = frequency > frequency[np.argmax(abs(loop) < 1)]
+    index = np.argmax(above & (lag >= 180))
+    assert index > 0, "the lag never reaches 180 degrees"
+    return -20 * math.log10(abs(loop[index]))
+
+
 # loop
 
 @pytest.mark.parametrize("case, pole_second", [("loop_pm52", 1e6), ("loop_pm76", 3.9e6)])
@@ -124,10 +155,40 @@ def test_loop_worse_of_two_crossings(tmp_path):
     assert run["pm_deg"] == pytest.approx(min(m for _, m in crossings), abs=1)
     assert run["fc_hz"] == pytest.approx(crossings[0][0], rel=0.01)
 
+    # The lag passes 180 degrees on the resonance, where the gain is above one
+    margin = gain_margin(lambda f: loop_response(f, 1000, [1e3, 10e6], (4e6, 5)))
+    assert margin < 0
+    assert run["gm_db"] == pytest.approx(margin, abs=0.3)
+
+
+def test_loop_gain_margin(tmp_path):
+    margin = gain_margin(lambda f: loop_response(f, 1000, [1e3, 2e6, 8e6]))
+    run = run_bench(tmp_path, "loop", "loop_three_poles")
+    run.assert_clean()
+    assert 15 < margin < 25
+    assert run["gm_db"] == pytest.approx(margin, abs=0.2)
+
+
+@pytest.mark.parametrize("case, pole_second", [("loop_pm52", 1e6), ("loop_pm76", 3.9e6)])
+def test_loop_gain_margin_without_lag(tmp_path, case, pole_second):
+    # Two poles never reach 180 degrees, so the bench reads the top of the sweep
+    top = -20 * math.log10(abs(loop_response(1e9, 1000, [1e3, pole_second])))
+    run = run_bench(tmp_path, "loop", case)
+    run.assert_clean()
+    assert run["f180_hz"] == -1
+    assert run["gm_db"] == pytest.approx(top, abs=0.1)
+
+
+def test_loop_second_crossing_without_lag(tmp_path):
+    run = run_bench(tmp_path, "loop", "loop_bell")
+    assert run["f180_hz"] == -1
+    assert run["gm_db"] == -999
+
 
 def test_loop_gain_below_one(tmp_path):
     run = run_bench(tmp_path, "loop", "loop_low_gain")
     assert run["pm_deg"] == -999
+    assert run["gm_db"] == -999
     assert run["fc_hz"] == -1
     assert run["dc_gain_db"] == pytest.approx(20 * math.log10(0.5 / math.sqrt(1.01)), abs=0.01)
 
@@ -136,12 +197,14 @@ def test_loop_positive_feedback(tmp_path):
     run = run_bench(tmp_path, "loop", "loop_inverted")
     run.assert_clean()
     assert run["pm_deg"] < 0
+    assert run["gm_db"] == -999
 
 
 def test_loop_open_tap(tmp_path):
     run = run_bench(tmp_path, "loop", "loop_open_tap")
     assert run.returncode != 0
     assert run["pm_deg"] == -999
+    assert run["gm_db"] == -999
     assert "dc_gain_db" not in run.figures
 
 
@@ -162,6 +225,28 @@ def test_psrr_divider(tmp_path):
     run.assert_clean()
     for name in ("psrr_1m_db", "psrr_10m_db", "psrr_worst_db"):
         assert run[name] == pytest.approx(40, abs=0.2), name
+
+
+# noise
+
+def test_noise_divider(tmp_path):
+    # 10 kohm from the noiseless reference resistor, 10 kohm to ground, 10 pF on the output
+    boltzmann, kelvin = 1.380649e-23, 300.15
+    density = math.sqrt(4 * boltzmann * kelvin * 10e3 * 5 / 9)
+    pole = 1 / (2 * math.pi * (20e3 * 10e3 / 30e3) * 10e-12)
+    total = density * math.sqrt(pole * (math.atan(10e6 / pole) - math.atan(10 / pole)))
+    run = run_bench(tmp_path, "noise", "noise_divider")
+    run.assert_clean()
+    assert run["vout_v"] == pytest.approx(1.2, abs=1e-6)
+    assert run["density_100_nv"] == pytest.approx(density * 1e9, rel=1e-3)
+    assert run["density_100k_nv"] == pytest.approx(density * 1e9 / math.sqrt(1 + (1e5 / pole) ** 2), rel=1e-3)
+    assert run["noise_uvrms"] == pytest.approx(total * 1e6, rel=0.01)
+
+
+def test_noise_open_output(tmp_path):
+    run = run_bench(tmp_path, "noise", "dc_open_output")
+    for name in ("noise_uvrms", "density_100_nv", "density_100k_nv"):
+        assert run[name] == 999, name
 
 
 # load step
@@ -231,6 +316,7 @@ def test_startup_settling(tmp_path, aux_first):
     assert run["settle_us"] == pytest.approx(settle, abs=0.05)
     assert run["vgs_max_v"] == pytest.approx(0.7 + error, abs=2e-3)
     assert run["vout_final_v"] == pytest.approx(1.2, abs=1e-4)
+    assert run["vout_peak_v"] == pytest.approx(1.2, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, final", [("startup_follow_vin", 1.8), ("startup_dead", 0.0)])
@@ -239,6 +325,7 @@ def test_startup_wrong_level(tmp_path, case, final):
     run.assert_clean()
     assert run["settle_us"] == 999
     assert run["vgs_max_v"] == 999
+    assert run["vout_peak_v"] == 999
     assert run["vout_final_v"] == pytest.approx(final, abs=1e-3)
 
 
@@ -395,6 +482,7 @@ def test_bias_op_sources(tmp_path):
     ("psrr", "loop_pm52"),
     ("loop", "psrr_rc"),
     ("dc", "garbled"),
+    ("noise", "garbled"),
 ])
 def test_broken_netlist(tmp_path, bench, case):
     run = run_bench(tmp_path, bench, case)
