@@ -4,8 +4,14 @@
 * reference diode, one unit of the PMOS mirror: 4 uA at vov about 0.27 V
 xmpb ibn ibn vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* bias line filter, pole near 100 kHz
+* The tail and the load copy the bias generator's current noise tenfold and sixfold, and the
+* load's share lands on the gate where the loop gain is low (1 to 3 MHz). 320 kohm, 5 pF.
+xrf ibn pbias vss sky130_fd_pr__res_high_po w=0.35 l=350
+xcf pbias vaux sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * tail, ten units: 40 uA, vsd sat 0.3 V below the pair's sources
-xmpt tail ibn vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpt tail pbias vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * split-length pair, reference side: the source-side half is seven times longer (triode)
 * W/L = 48/4 a side, two units each for a common centroid: 190 um2 a side for offset
@@ -21,22 +27,27 @@ xmfa2 splitf inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3.5 ad=6.96 as=6.
 xmfb1 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmfb2 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* NMOS mirror, five units a side: 20 uA at vov about 0.28 V, 80 um2 a side
-* The mirror's offset reaches the input scaled by gm_n/gm_p, so its area matters as much as the pair's.
-xmn1 diode diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 out1 diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS mirror, five units a side: 20 uA at vov about 0.4 V, 160 um2 a side
+* L = 8 um cuts the mirror's flicker current noise fourfold against L = 4 um, whose corner was
+* near 100 kHz. The mirror's offset reaches the input scaled by gm_n/gm_p, so its area matters too.
+xmn1 diode diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 out1 diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage, six units on the mirror's current density: 24 uA
+* second stage, six short units: 24 uA
+* Kept at L = 4 um for its gm, which sets the local loop's crossover; against the mirror's
+* density it costs 1.5 to 4 mV of systematic output error.
 xmn3 out out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3 out ibn vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 out pbias vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* indirect compensation from the gate to the reference-side split node, 8 pF
-* gm1/Cc puts the crossover near 1.3 MHz at 50 uA
-xcc out splitr sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* indirect compensation from the gate to the reference-side split node, 12.9 pF
+* gm1/Cc puts the crossover near 0.9 MHz at 50 uA, low enough for the zero-load output pole
+xcc out splitr sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
-* gate to ground, 12 pF
+* gate to ground, 12 pF in series with about 500 ohm
 * At heavy load the follower bootstraps the pass device's gate capacitance, and the local loop
-* through Cc, the split node and the second stage rings near 25 MHz; this capacitor keeps it damped.
-* 8 pF left a second unity crossing at ff, -40 C, 10 mA with 200 pF on VOUT.
-xcg out vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
+* through Cc, the split node and the second stage rings near 20 MHz. The capacitor holds that
+* loop's crossover down, and the resistor's zero near 25 MHz gives it back its phase. Without the
+* resistor the gain margin at 10 mA was 3 to 6 dB; above about 1 kohm the local loop oscillates.
+xcg cgmid vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
+xrg out cgmid vss sky130_fd_pr__res_high_po w=2.85 l=4.3
 .ends viel_erramp
