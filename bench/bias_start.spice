@@ -21,7 +21,7 @@ xbias vaux 0 ibn_bias viel_bias
 vmeas ibn ibn_bias 0
 xamp vaux 0 ibn vref fb gate viel_erramp
 xpass vin gate vout 0 viel_pass
-xclamp gate vout viel_clamp
+xclamp gate vout 0 viel_clamp
 xdivider vout fb 0 viel_divider
 xoutcap vout 0 viel_outcap
 

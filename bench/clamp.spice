@@ -9,7 +9,7 @@ vhold vout 0 1.2
 vdrive gate 0 1.8
 vsense gate gate_clamp 0
 xpass vin gate vout 0 viel_pass
-xclamp gate_clamp vout viel_clamp
+xclamp gate_clamp vout 0 viel_clamp
 
 * power-up case: VAUX first, so input and output are still at 0 V
 vhold_up vout_up 0 0
@@ -17,7 +17,7 @@ vin_up vin_up 0 0
 ipullup 0 gate_up 60u
 vsense_up gate_up gate_clamp_up 0
 xpass_up vin_up gate_up vout_up 0 viel_pass
-xclamp_up gate_clamp_up vout_up viel_clamp
+xclamp_up gate_clamp_up vout_up 0 viel_clamp
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 xbias vaux vss ibn viel_bias
 xamp vaux vss ibn vref fb_amp gate viel_erramp
 xpass vin gate vout vss viel_pass
-xclamp gate vout viel_clamp
+xclamp gate vout vss viel_clamp
 xdivider vout fb_div vss viel_divider
 xoutcap vout vss viel_outcap
 
