@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/viel.toml
 
-.PHONY: all deps sim test signoff crossings clean
+.PHONY: all deps sim test layout signoff crossings clean
 
 all: test
 
@@ -19,15 +19,24 @@ sim:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# core layout: the amplifier, clamp and pass device, GDS under build/layout
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/viel_core.tcl < /dev/null
+	@for cell in viel_erramp viel_clamp viel_pass; do \
+	  test -s build/layout/$$cell.gds || { echo "layout: build/layout/$$cell.gds was not written"; exit 1; }; \
+	done
+
 # full sign-off of every configuration
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # crossings outside CI: fast devices with low rails and cold, then each corner with the other passives
 # A row missed at a crossing makes signoff sim exit non-zero; the sweep goes on so that every case is recorded.
-CROSS_BENCHES := dc loop psrr load_step line_step iq startup bias_start function power_down
+CROSS_BENCHES := dc loop psrr load_step line_step iq startup bias_start function power_down noise
 crossings:
 	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) --corner ff_hot --at vdd=1.62 --at vaux=2.97 --samples 0 --out build/crossings/ff_low_rails
 	-$(SIGNOFF) sim $(CONFIG) $(CROSS_BENCHES) clamp bias_op --corner ff_hot --at temp=-40 --samples 0 --out build/crossings/ff_cold

@@ -4,18 +4,24 @@
 * beta multiplier core
 * The unit runs about 1 uA in moderate inversion, so gm of the diode is close
 * to ln(4)/R and follows the resistor across corners.
-xm1 ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ unit, W/L 5 keeps 1 uA near weak inversion
-xm2 pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 m=4 ad=5 as=5 pd=21 ps=21 $ four units, K = 4
+xm1 ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ unit, W/L 5 keeps 1 uA near weak inversion, 80 um2 for matching
+xm2a pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ four units, K = 4
+xm2b pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xm2c pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xm2d pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xr1 degen vss vss sky130_fd_pr__res_high_po w=1 l=170 $ about 55 kohm, sets 1 uA at tt
-xm3 ngate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 $ long for output resistance, 1:1 mirror
-xm4 pgate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 $ matches xm3
+xm3 ngate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ long for output resistance, 1:1 mirror, 64 um2 for matching
+xm4 pgate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ matches xm3
 
 * cascode bias
-xm5 cascode pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 $ 1 uA copy of the core
+xm5 cascode pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ 1 uA copy of the core
 xm6 cascode cascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak diode, 1.6 to 2.4 V
 
 * cascoded output sink, 4 uA
-xm7 tap ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 m=4 ad=5 as=5 pd=21 ps=21 $ four units of xm1
+xm7a tap ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ four units of xm1
+xm7b tap ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xm7c tap ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xm7d tap ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xm8 ibn cascode tap vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=4 ad=5 as=5 pd=21 ps=21 $ wide for low vgs, keeps 0.3 V across xm8 at 1.5 V out
 
 * start-up
@@ -25,6 +31,6 @@ xm8 ibn cascode tap vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=4 ad=5 as=5 pd=2
 xm9 pull1 cascode vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weakest device, one of three in series
 xm9b pull2 cascode pull1 vaux sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ second of three
 xm9c kick cascode pull2 vaux sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ third of three
-xm10 kick ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21 $ unit, sinks 1 uA against the stack's 0.2 uA at most
+xm10 kick ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ unit, sinks 1 uA against the stack's 0.2 uA at most
 xm11 pgate kick ngate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ injects some uA from pgate into ngate while kick is high
 .ends viel_bias
