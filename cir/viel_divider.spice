@@ -13,8 +13,8 @@ xr7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=12.5
 xr8 n7 vss vss sky130_fd_pr__res_high_po w=1.41 l=12.5
 
 * feedforward across the upper half, 9.8 pF: zero near 1.4 MHz, phase lead at light-load crossover
-* The 13 kohm in series stops the feedback factor at 0.66 instead of 1 above 5 MHz, which
-* takes 3.6 dB off the loop gain at the local loop's resonance at 10 mA.
+* The 20 kohm in series stops the feedback factor at 0.62 instead of 1 above 5 MHz, which
+* takes 4 dB off the loop gain at the local loop's resonance at 10 mA.
 xcff vout ffmid sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xrff ffmid fb vss sky130_fd_pr__res_high_po w=1.41 l=56
+xrff ffmid fb vss sky130_fd_pr__res_high_po w=1.41 l=90
 .ends viel_divider

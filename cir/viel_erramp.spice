@@ -14,18 +14,19 @@ xcf pbias vaux sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmpt tail pbias vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * split-length pair, reference side: the source-side half is seven times longer (triode)
-* W/L = 48/4 a side, two units each for a common centroid: 190 um2 a side for offset
-* the short drain-side half keeps the split node near 1/gm of a W/L = 48/0.5 device
-xmra1 splitr inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmra2 splitr inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmrb1 out1 inp splitr tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmrb2 out1 inp splitr tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* W/L = 72/4 a side, two units each for a common centroid: 290 um2 a side for offset
+* The width brings the pair toward moderate inversion for its gm and noise. The short
+* drain-side half keeps the split node near 1/gm of a W/L = 72/0.5 device.
+xmra1 splitr inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=3.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmra2 splitr inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=3.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmrb1 out1 inp splitr tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmrb2 out1 inp splitr tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * split-length pair, feedback side
-xmfa1 splitf inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfa2 splitf inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=3.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfb1 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmfb2 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmfa1 splitf inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=3.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmfa2 splitf inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=3.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmfb1 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmfb2 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * NMOS mirror, five units a side: 20 uA at vov about 0.4 V, 160 um2 a side
 * L = 8 um cuts the mirror's flicker current noise fourfold against L = 4 um, whose corner was
@@ -33,21 +34,23 @@ xmfb2 diode inn splitf tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6
 xmn1 diode diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 out1 diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage, six short units: 24 uA
+* second stage, eight short units: 32 uA
+* The current sets the gate's slew into Cc and Cg during the load step.
 * Kept at L = 4 um for its gm, which sets the local loop's crossover; against the mirror's
 * density it costs 1.5 to 4 mV of systematic output error.
-xmn3 out out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3 out pbias vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3 out out1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 out pbias vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* indirect compensation from the gate to the reference-side split node, 12.9 pF
-* gm1/Cc puts the crossover near 0.9 MHz at 50 uA, low enough for the zero-load output pole
-xcc out splitr sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* indirect compensation from the gate to the reference-side split node, 16 pF
+* gm1/Cc puts the crossover near 0.9 MHz at 50 uA, low enough for the zero-load output pole.
+* The bottom plate sits on the gate, which can take its capacitance to the substrate.
+xcc splitr out sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
-* gate to ground, 12 pF in series with about 500 ohm
+* gate to ground, 12 pF in series with about 700 ohm
 * At heavy load the follower bootstraps the pass device's gate capacitance, and the local loop
 * through Cc, the split node and the second stage rings near 20 MHz. The capacitor holds that
-* loop's crossover down, and the resistor's zero near 25 MHz gives it back its phase. Without the
-* resistor the gain margin at 10 mA was 3 to 6 dB; above about 1 kohm the local loop oscillates.
+* loop's crossover down, and the resistor's zero near 20 MHz gives it back its phase. Without the
+* resistor the gain margin at 10 mA was 3 to 6 dB, and at 1.1 kohm the local loop oscillates.
 xcg cgmid vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
-xrg out cgmid vss sky130_fd_pr__res_high_po w=2.85 l=4.3
+xrg out cgmid vss sky130_fd_pr__res_high_po w=2.85 l=6
 .ends viel_erramp
