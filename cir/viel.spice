@@ -7,7 +7,9 @@ xclamp gate vout vss viel_clamp
 xdivider vout fb_div vss viel_divider
 xoutcap vout vss viel_outcap
 
-* wire estimates
+* wire estimates between blocks
+* The drawn cells carry their own wiring in their extraction. These wires run between
+* cells and stay estimates until the core is placed as one cell.
 * gate route, amplifier to pass array, about 150 um of metal 2
 cwgate gate vss 30f
 * bias line into the amplifier mirror, about 100 um
@@ -17,8 +19,9 @@ cwfbd fb_div vss 10f
 cwfba fb_amp vss 10f
 * reference pin to the amplifier input
 cwref vref vss 15f
-* output bus along the pass array and capacitor
-cwout vout vss 200f
+* output bus from the pass array to the capacitor and divider
+* The bus along the pass array itself is in the pass cell's extraction.
+cwout vout vss 100f
 .ends viel_open
 
 .subckt viel vin vaux vref vout vss

@@ -1,4 +1,4 @@
-# VIEL error amplifier layout
+# VIEL core layout
 
 proc draw_viel_erramp {} {
     # Sizes, as in cir/viel_erramp.spice
@@ -584,5 +584,360 @@ proc draw_viel_erramp {} {
     puts "viel_erramp: wrote $gds"
 }
 
-draw_viel_erramp
+proc draw_viel_clamp {} {
+    # set the outline of one device as the kit's generator draws it
+    # The wiring below is placed against this outline, so the script stops
+    # if the generator draws the device to another size.
+    set device_params {w 4 l 0.5 nf 2 topc 1 botc 0}
+    set ring_x 1.36
+    set ring_y 2.63
+    set well_x 1.625
+    set well_y 2.895
+    set pad_x 0.625
+    set pad_bottom 2.005
+    set pad_top 2.235
+    set drain_x 0.115
+    set source_inner 0.675
+    set source_outer 0.905
+    set stripe_top 1.845
+    set stripe_bottom -2.155
+    set pitch [expr {2 * $ring_y}]
+    set bar_top [expr {$stripe_bottom - 0.145}]
+    set bar_bottom [expr {$bar_top - 0.16}]
+
+    # set the ring widths and gaps around the p-well
+    set nwell_width 1.43
+    set dnwell_inside 1.03
+    set tap_gap 0.2
+    set tap_half 0.185
+    set implant 0.125
+
+    # put the origin at the lower-left corner of the guard ring's implant
+    set origin_x [expr {$well_x + $nwell_width + $tap_gap + 2 * $tap_half + $implant}]
+    set origin_y [expr {$well_y + $nwell_width + $tap_gap + 2 * $tap_half + $implant}]
+    set top_y [expr {$pitch + $origin_y}]
+
+    # paint a rectangle in um, relative to the centre of the lower device
+    set rect {{layer x0 y0 x1 y1} {
+        upvar 1 origin_x origin_x origin_y origin_y
+        box values [expr {$x0 + $origin_x}]um [expr {$y0 + $origin_y}]um \
+            [expr {$x1 + $origin_x}]um [expr {$y1 + $origin_y}]um
+        if {$layer ne ""} {paint $layer}
+    }}
+
+    # paint a contacted tap ring on a centre-line rectangle
+    # Cuts stop 0.215 um short of each corner, as in the kit's own guard rings.
+    set ring {{layers x0 y0 x1 y1} {
+        upvar 1 rect rect origin_x origin_x origin_y origin_y
+        foreach {layer half} $layers {
+            set end [expr {$layer in {nsc psc mcon} ? -0.215 : $half}]
+            apply $rect $layer [expr {$x0 - $half}] [expr {$y0 - $end}] \
+                [expr {$x0 + $half}] [expr {$y1 + $end}]
+            apply $rect $layer [expr {$x1 - $half}] [expr {$y0 - $end}] \
+                [expr {$x1 + $half}] [expr {$y1 + $end}]
+            apply $rect $layer [expr {$x0 - $end}] [expr {$y0 - $half}] \
+                [expr {$x1 + $end}] [expr {$y0 + $half}]
+            apply $rect $layer [expr {$x0 - $end}] [expr {$y1 - $half}] \
+                [expr {$x1 + $end}] [expr {$y1 + $half}]
+        }
+    }}
+
+    puts "viel_clamp: drawing"
+    load viel_clamp -silent
+
+    # place both diodes in the same orientation, sharing the p-tap ring between them
+    # xm1 sits above xm2, so that xm1's sources face xm2's gate contacts.
+    foreach {name center_y} [list xm1 $pitch xm2 0] {
+        apply $rect "" -$ring_x [expr {$center_y - $ring_y}] \
+            -$ring_x [expr {$center_y - $ring_y}]
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name {*}$device_params
+        select cell $name
+        set outline [box values]
+        set width [magic::i2u [expr {[lindex $outline 2] - [lindex $outline 0]}]]
+        set height [magic::i2u [expr {[lindex $outline 3] - [lindex $outline 1]}]]
+        if {abs($width - 2 * $well_x) > 0.001 || abs($height - 2 * $well_y) > 0.001} {
+            error "viel_clamp: $name is ${width} x ${height} um, not the expected outline"
+        }
+    }
+    select clear
+
+    # tie drain to gate in each device
+    foreach center_y [list $pitch 0] {
+        apply $rect metal1 -$pad_x [expr {$center_y + $pad_bottom}] \
+            $pad_x [expr {$center_y + $pad_top}]
+        apply $rect metal1 -$drain_x [expr {$center_y + $stripe_top}] \
+            $drain_x [expr {$center_y + $pad_bottom}]
+    }
+
+    # join xm1's sources under it and run them over the shared ring to xm2's gate (mid)
+    foreach sign {-1 1} {
+        apply $rect metal1 [expr {$sign * $source_inner}] [expr {$pitch + $bar_bottom}] \
+            [expr {$sign * $source_outer}] [expr {$pitch + $stripe_bottom}]
+    }
+    apply $rect metal1 -$source_outer [expr {$pitch + $bar_bottom}] \
+        $source_outer [expr {$pitch + $bar_top}]
+    apply $rect metal1 -$pad_x $pad_bottom $pad_x [expr {$pitch + $bar_top}]
+
+    # isolate the p-well with an n-well ring over the deep n-well edge
+    set hole_x $well_x
+    set hole_bottom -$well_y
+    set hole_top [expr {$pitch + $well_y}]
+    set outer_x [expr {$hole_x + $nwell_width}]
+    set outer_bottom [expr {$hole_bottom - $nwell_width}]
+    set outer_top [expr {$hole_top + $nwell_width}]
+    apply $rect nwell -$outer_x $outer_bottom -$hole_x $outer_top
+    apply $rect nwell $hole_x $outer_bottom $outer_x $outer_top
+    apply $rect nwell -$hole_x $outer_bottom $hole_x $hole_bottom
+    apply $rect nwell -$hole_x $hole_top $hole_x $outer_top
+    apply $rect dnwell [expr {-$hole_x - $dnwell_inside}] \
+        [expr {$hole_bottom - $dnwell_inside}] \
+        [expr {$hole_x + $dnwell_inside}] [expr {$hole_top + $dnwell_inside}]
+
+    # contact the n-well along its middle
+    set middle [expr {$nwell_width / 2.0}]
+    set ntap_x [expr {$hole_x + $middle}]
+    set ntap_bottom [expr {$hole_bottom - $middle}]
+    set ntap_top [expr {$hole_top + $middle}]
+    apply $ring [list li 0.085 nsc 0.085 nsd $tap_half mcon 0.085] \
+        -$ntap_x $ntap_bottom $ntap_x $ntap_top
+
+    # tie the n-tap ring, the p-well taps and xm2's sources on a metal 1 frame (vout)
+    set frame_x [expr {$ntap_x + 0.145}]
+    set frame_bottom [expr {$ntap_bottom - 0.145}]
+    set frame_top [expr {$ntap_top + 0.145}]
+    set inner_x [expr {$ring_x - 0.145}]
+    set inner_top [expr {$pitch + $ring_y - 0.145}]
+    apply $rect metal1 -$frame_x $frame_bottom $frame_x $bar_top
+    apply $rect metal1 -$frame_x $inner_top $frame_x $frame_top
+    apply $rect metal1 -$frame_x $frame_bottom -$inner_x $frame_top
+    apply $rect metal1 $inner_x $frame_bottom $frame_x $frame_top
+    foreach sign {-1 1} {
+        apply $rect metal1 [expr {$sign * $source_inner}] $bar_top \
+            [expr {$sign * $source_outer}] $stripe_bottom
+    }
+
+    # contact the device p-tap rings under the frame
+    foreach sign {-1 1} {
+        apply $rect mcon [expr {$sign * $ring_x - 0.085}] [expr {-$ring_y + 0.33}] \
+            [expr {$sign * $ring_x + 0.085}] [expr {$pitch + $ring_y - 0.33}]
+    }
+    apply $rect mcon -1.0 [expr {-$ring_y - 0.085}] 1.0 [expr {-$ring_y + 0.085}]
+    apply $rect mcon -1.0 [expr {$pitch + $ring_y - 0.085}] \
+        1.0 [expr {$pitch + $ring_y + 0.085}]
+
+    # surround the n-well with the substrate guard ring (vss)
+    set ptap_offset [expr {$tap_gap + $tap_half}]
+    set ptap_x [expr {$outer_x + $ptap_offset}]
+    set ptap_bottom [expr {$outer_bottom - $ptap_offset}]
+    set ptap_top [expr {$outer_top + $ptap_offset}]
+    apply $ring [list li 0.085 psc 0.085 psd $tap_half mcon 0.085 metal1 0.145] \
+        -$ptap_x $ptap_bottom $ptap_x $ptap_top
+
+    # widen xm1's gate bar for a via and bring gate out through the top edge on metal 2
+    set gate_via [expr {$pitch + $pad_bottom + 0.015}]
+    apply $rect metal1 -$pad_x [expr {$pitch + $pad_bottom}] \
+        $pad_x [expr {$gate_via + 0.28}]
+    apply $rect via1 -0.13 $gate_via 0.13 [expr {$gate_via + 0.26}]
+    apply $rect metal2 -0.16 $gate_via 0.16 $top_y
+
+    # bring vout out through the bottom edge on metal 2
+    set vout_via [expr {($ntap_bottom - $ring_y) / 2 - 0.13}]
+    apply $rect via1 -0.13 $vout_via 0.13 [expr {$vout_via + 0.26}]
+    apply $rect metal2 -0.16 -$origin_y 0.16 [expr {$vout_via + 0.26}]
+
+    # label the ports
+    apply $rect "" -0.16 [expr {$top_y - 0.3}] 0.16 $top_y
+    label gate FreeSans 0.1um 0 0 0 c metal2
+    port make 1
+    port use signal
+    port class inout
+    apply $rect "" -0.16 -$origin_y 0.16 [expr {-$origin_y + 0.3}]
+    label vout FreeSans 0.1um 0 0 0 c metal2
+    port make 2
+    port use power
+    port class inout
+    apply $rect "" 1.0 [expr {$ptap_bottom - 0.145}] 2.0 [expr {$ptap_bottom + 0.145}]
+    label vss FreeSans 0.1um 0 0 0 c metal1
+    port make 3
+    port use ground
+    port class inout
+
+    # write the GDS
+    select top cell
+    set size [box size]
+    puts [format "viel_clamp: %.3f x %.3f um" \
+        [magic::i2u [lindex $size 0]] [magic::i2u [lindex $size 1]]]
+    file mkdir build/layout
+    gds write build/layout/viel_clamp.gds
+    puts "viel_clamp: wrote build/layout/viel_clamp.gds"
+}
+
+proc draw_viel_pass {} {
+
+    # set the rows and the generator geometry
+    # Offsets below are those of the kit's nfet_01v8_lvt generator at w = 10, l = 0.5,
+    # measured from the lower left centre line of each device's own p-tap ring.
+    set rows 5
+    set fingers 60
+    set finger_pitch 0.79
+    set first_column 0.57
+    set column_bottom 0.785
+    set column_top 10.785
+    set pad_low {0.395 0.625}
+    set pad_high {10.945 11.175}
+    set pad_left 0.735
+    set pad_width 0.46
+    set ring_x [expr {($fingers - 1) * $finger_pitch + 1.93}]
+    set ring_y 11.57
+    set array_top [expr {$rows * $ring_y}]
+
+    # plan the wiring and the wells
+    set strip_half 0.25
+    set trunk {-1.6 -0.6}
+    set vout_bus {-3.6 -0.6}
+    set vin_bus [list [expr {$array_top - 0.35}] [expr {$array_top + 2.65}]]
+    set pwell_box [list -2.6 -1.2 [expr {$ring_x + 1.2}] [expr {$array_top + 1.2}]]
+    set nwell_ring 2.0
+    set dnwell_inset 0.5
+    set guard_gap 1.0
+    set tap_width 0.6
+
+    # paint one rectangle given in microns
+    set rect {{layer x1 y1 x2 y2} {
+        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        paint $layer
+    }}
+
+    # draw a tap ring of diffusion, contacts, li and metal 1 on a centre line
+    # Contacts stop 0.4 um short of the corners, which keeps them clear of the crossing sides.
+    set tap_ring {{rect diff contact x1 y1 x2 y2 width} {
+        set half [expr {$width / 2.0}]
+        set sides [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+        foreach {sx1 sy1 sx2 sy2} $sides {
+            apply $rect $diff [expr {$sx1 - $half}] [expr {$sy1 - $half}] \
+                [expr {$sx2 + $half}] [expr {$sy2 + $half}]
+            foreach layer {li m1} {
+                apply $rect $layer [expr {$sx1 - 0.2}] [expr {$sy1 - 0.2}] \
+                    [expr {$sx2 + 0.2}] [expr {$sy2 + 0.2}]
+            }
+        }
+        foreach {sx1 sy1 sx2 sy2} $sides {
+            if {$sy1 == $sy2} {
+                set cut [list [expr {$sx1 + 0.4}] [expr {$sy1 - 0.085}] [expr {$sx2 - 0.4}] [expr {$sy2 + 0.085}]]
+            } else {
+                set cut [list [expr {$sx1 - 0.085}] [expr {$sy1 + 0.4}] [expr {$sx2 + 0.085}] [expr {$sy2 - 0.4}]]
+            }
+            apply $rect $contact {*}$cut
+            apply $rect mcon {*}$cut
+        }
+    }}
+
+    # start the cell
+    load viel_pass -force
+    box values 0 0 0 0
+
+    # place the device rows, rings shared between neighbours
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm1 w 10 l 0.5 nf $fingers guard 1 viagr 100
+    set device [instance list celldef xm1]
+    for {set row 1} {$row < $rows} {incr row} {
+        box values 0um [format %.3fum [expr {$row * $ring_y}]] 0um [format %.3fum [expr {$row * $ring_y}]]
+        getcell $device
+        identify xm[expr {$row + 1}]
+    }
+
+    # paint the isolated p-well, the n-well ring and the deep n-well
+    lassign $pwell_box px1 py1 px2 py2
+    apply $rect pwell $px1 $py1 $px2 $py2
+    set nx1 [expr {$px1 - $nwell_ring}]
+    set ny1 [expr {$py1 - $nwell_ring}]
+    set nx2 [expr {$px2 + $nwell_ring}]
+    set ny2 [expr {$py2 + $nwell_ring}]
+    apply $rect nwell $nx1 $ny1 $nx2 $py1
+    apply $rect nwell $nx1 $py2 $nx2 $ny2
+    apply $rect nwell $nx1 $py1 $px1 $py2
+    apply $rect nwell $px2 $py1 $nx2 $py2
+    apply $rect dnwell [expr {$nx1 + $dnwell_inset}] [expr {$ny1 + $dnwell_inset}] \
+        [expr {$nx2 - $dnwell_inset}] [expr {$ny2 - $dnwell_inset}]
+    set half_ring [expr {$nwell_ring / 2.0}]
+    apply $tap_ring $rect nsd nsc [expr {$nx1 + $half_ring}] [expr {$ny1 + $half_ring}] \
+        [expr {$nx2 - $half_ring}] [expr {$ny2 - $half_ring}] $tap_width
+
+    # surround the well with the substrate guard ring
+    set gx1 [expr {$nx1 - $guard_gap - $tap_width / 2.0}]
+    set gy1 [expr {$ny1 - $guard_gap - $tap_width / 2.0}]
+    set gx2 [expr {$nx2 + $guard_gap + $tap_width / 2.0}]
+    set gy2 [expr {$ny2 + $guard_gap + $tap_width / 2.0}]
+    apply $tap_ring $rect psd psc $gx1 $gy1 $gx2 $gy2 $tap_width
+
+    # widen source and drain columns for via 1 and strap them on metal 2
+    # Drains (even columns) run up to the VIN bus, sources (odd columns) down to the VOUT bus.
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set x [expr {$first_column + $column * $finger_pitch}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set y0 [expr {$row * $ring_y}]
+            apply $rect m1 [expr {$x - 0.13}] [expr {$y0 + $column_bottom}] \
+                [expr {$x + 0.13}] [expr {$y0 + $column_top}]
+            apply $rect via1 [expr {$x - 0.13}] [expr {$y0 + $column_bottom + 0.03}] \
+                [expr {$x + 0.13}] [expr {$y0 + $column_top - 0.03}]
+        }
+        set last_top [expr {($rows - 1) * $ring_y + $column_top}]
+        if {$column % 2 == 0} {
+            apply $rect m2 [expr {$x - $strip_half}] [expr {$column_bottom - 0.2}] \
+                [expr {$x + $strip_half}] [lindex $vin_bus 0]
+        } else {
+            apply $rect m2 [expr {$x - $strip_half}] [lindex $vout_bus 1] \
+                [expr {$x + $strip_half}] [expr {$last_top + 0.2}]
+        }
+    }
+
+    # paint the supply buses
+    apply $rect m2 [expr {$first_column - 0.5}] [lindex $vin_bus 0] \
+        [expr {$ring_x - 0.4}] [lindex $vin_bus 1]
+    apply $rect m2 [lindex $trunk 0] [lindex $vout_bus 0] \
+        [expr {$ring_x + 0.6}] [lindex $vout_bus 1]
+
+    # tie the body rings and the n-well ring to the VOUT bus
+    apply $rect m1 [expr {$ring_x - 0.13}] [expr {[lindex $vout_bus 0] + 0.3}] \
+        [expr {$ring_x + 0.13}] [expr {$array_top - 0.025}]
+    apply $rect via1 [expr {$ring_x - 0.13}] [expr {[lindex $vout_bus 0] + 0.35}] \
+        [expr {$ring_x + 0.13}] [expr {[lindex $vout_bus 1] - 0.05}]
+    apply $rect via1 [expr {$first_column}] [expr {$ny1 + $half_ring - 0.13}] \
+        [expr {$ring_x - 0.6}] [expr {$ny1 + $half_ring + 0.13}]
+
+    # join the poly contacts with gate bars and a trunk on the left
+    set bar_right [expr {$pad_left + ($fingers - 1) * $finger_pitch + $pad_width}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set y0 [expr {$row * $ring_y}]
+        foreach pad [list $pad_low $pad_high] {
+            apply $rect m1 [lindex $trunk 0] [expr {$y0 + [lindex $pad 0]}] \
+                $bar_right [expr {$y0 + [lindex $pad 1]}]
+        }
+    }
+    set trunk_top [expr {($rows - 1) * $ring_y + [lindex $pad_high 1]}]
+    apply $rect m1 [lindex $trunk 0] [lindex $pad_low 0] [lindex $trunk 1] $trunk_top
+
+    # label the ports
+    set ports [list \
+        vin  m2 [expr {$ring_x / 2.0}] [expr {([lindex $vin_bus 0] + [lindex $vin_bus 1]) / 2.0}] \
+        gate m1 [expr {([lindex $trunk 0] + [lindex $trunk 1]) / 2.0}] [expr {$array_top / 2.0}] \
+        vout m2 [expr {$ring_x / 2.0}] [expr {[lindex $vout_bus 0] + 0.5}] \
+        vss  m1 [expr {($gx1 + $gx2) / 2.0}] [expr {$gy1 - 0.15}]]
+    set index 1
+    foreach {name layer x y} $ports {
+        box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        label $name c $layer
+        port make $index
+        incr index
+    }
+
+    # write the GDS
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/viel_pass.gds
+}
+
+# draw each cell and write its GDS under build/layout
+foreach cell {viel_erramp viel_clamp viel_pass} {
+    draw_$cell
+}
 quit -noprompt
