@@ -6,16 +6,26 @@ proc draw_viel_erramp {} {
     set bias_l 2
     set tail_units 10
     set diode_units 1
-    set load_units 6
-    set pair_w 24
+    set load_units 8
+    set pair_w 36
     set pair_source_l 3.5
     set pair_drain_l 0.5
     set mirror_w 4
-    set mirror_l 4
+    set mirror_l 8
     set mirror_units 5
-    set stage_units 6
-    set cc_side 63
+    set stage_l 4
+    set stage_units 8
+    set cc_side 90
     set cg_side 77
+    set cf_side 50
+    set gate_resistor_w 2.85
+    set gate_resistor_l 6
+
+    # Draw the 350 um filter resistor as one snake of eight fingers. Each finger is 0.41 um
+    # longer than 350/8 because Magic extracts the bends about 3.3 um short.
+    set filter_w 0.35
+    set filter_fingers 8
+    set filter_finger_l 44.16
 
     # Pair gate wiring, one line a unit
     set pair_input(A1) inp
@@ -134,9 +144,12 @@ proc draw_viel_erramp {} {
     set cell(pdummy) [apply $make $pfet w $bias_w l $bias_l nf 1 guard 0]
     set cell(island) [apply $make $nfet w $mirror_w l $mirror_l nf 2 guard 0]
     set cell(ndummy) [apply $make $nfet w $mirror_w l $mirror_l nf 1 guard 0]
-    set cell(stage) [apply $make $nfet w $mirror_w l $mirror_l nf $stage_units guard 0]
+    set cell(stage) [apply $make $nfet w $mirror_w l $stage_l nf $stage_units guard 0]
     set cell(cc) [apply $make $mim w $cc_side l $cc_side wmax [expr {$cc_side + 1}] lmax [expr {$cc_side + 1}]]
     set cell(cg) [apply $make $mim w $cg_side l $cg_side wmax [expr {$cg_side + 1}] lmax [expr {$cg_side + 1}]]
+    set cell(cf) [apply $make $mim w $cf_side l $cf_side wmax [expr {$cf_side + 1}] lmax [expr {$cf_side + 1}]]
+    set cell(filter) [apply $make sky130_fd_pr__res_high_po_0p35 w $filter_w l $filter_finger_l nx $filter_fingers snake 1 guard 0]
+    set cell(gate_resistor) [apply $make sky130_fd_pr__res_high_po_2p85 w $gate_resistor_w l $gate_resistor_l guard 0]
 
     # Lay out the pair rows from the left, sharing a strip where both neighbours put the same net on it
     set row_strips {}
@@ -348,7 +361,7 @@ proc draw_viel_erramp {} {
     puts "viel_erramp: drawing the mirror and the second stage"
     set island_width [expr {2 * $mirror_l + 3 * $strip}]
     set ndummy_width [expr {$mirror_l + 2 * $strip}]
-    set stage_width [expr {$stage_units * $mirror_l + ($stage_units + 1) * $strip}]
+    set stage_width [expr {$stage_units * $stage_l + ($stage_units + 1) * $strip}]
     set items [list [list ndummy $ndummy_width]]
     for {set i 0} {$i < $mirror_units} {incr i} {lappend items [list island $island_width]}
     lappend items [list ndummy $ndummy_width] [list stage $stage_width] [list ndummy $ndummy_width]
@@ -387,8 +400,8 @@ proc draw_viel_erramp {} {
             stage {
                 set nets {}
                 for {set i 0} {$i <= $stage_units} {incr i} {lappend nets [expr {$i % 2 ? "out" : "vss"}]}
-                set offsets [apply $strips $mirror_l $stage_units]
-                foreach g [apply $gates $mirror_l $stage_units] {lappend stage_gates [expr {$x + $g}]}
+                set offsets [apply $strips $stage_l $stage_units]
+                foreach g [apply $gates $stage_l $stage_units] {lappend stage_gates [expr {$x + $g}]}
             }
         }
 
@@ -411,6 +424,7 @@ proc draw_viel_erramp {} {
     set half_gate [expr {$mirror_l / 2.0 - 0.02}]
     apply $rect m1 [expr {min([lindex $diode_strips 0] - 0.115, [lindex $mirror_gates 0] - $half_gate)}] [expr {$nmos_gate_y - 0.115}] \
         [expr {[lindex $mirror_gates end] + $half_gate}] [expr {$nmos_gate_y + 0.115}]
+    set half_gate [expr {$stage_l / 2.0 - 0.02}]
     apply $horizontal $rect m1 [expr {[lindex $stage_gates 0] - $half_gate}] [expr {[lindex $stage_gates end] + $half_gate}] $nmos_gate_y 0.23
 
     # Tie the vss bus to the ring, climb from the out1 bus to the stage gates, take out to the right
@@ -422,7 +436,7 @@ proc draw_viel_erramp {} {
     apply $rect m2 [expr {$jog - 0.14}] $nmos_bus(out1) [expr {$jog + 0.14}] $nmos_gate_y
     apply $via 1 $jog $nmos_gate_y
     set out_riser [expr {$n_right + 1.0}]
-    apply $horizontal $rect m2 [expr {[lindex $stage_gates 0] - $mirror_l / 2.0}] [expr {$out_riser + 0.14}] $nmos_bus(out) 0.5
+    apply $horizontal $rect m2 [expr {[lindex $stage_gates 0] - $stage_l / 2.0}] [expr {$out_riser + 0.14}] $nmos_bus(out) 0.5
     apply $via 2 $out_riser $nmos_bus(out)
 
     # Bring the pair's out1 down onto its bus and its diode down onto the mirror gates
@@ -434,15 +448,15 @@ proc draw_viel_erramp {} {
     apply $via {1 2} $x $nmos_gate_y
     set port(vss) [list m1 [expr {$n_left + $ring / 2.0}] [expr {$nmos_top / 2.0}]]
 
-    # PMOS row: dummy, tail, reference diode, load, dummy, in one well on vaux
-    puts "viel_erramp: drawing the tail, reference diode and load"
+    # PMOS row: dummy, reference diode, tail, load, dummy, in one well on vaux
+    puts "viel_erramp: drawing the reference diode, tail and load"
     set pmos_contact [expr {$bias_w / 2.0 + 0.32}]
     set pmos_half [expr {$pmos_contact + 0.115 + 0.6}]
     set p_bottom [expr {$pair_top + 0.6 + 3.0 + 0.6}]
     set row_y [expr {$p_bottom + $ring + $pmos_half}]
     set pmos_gate_y [expr {$row_y + $pmos_contact}]
     set p_top [expr {$row_y + $pmos_half + $ring}]
-    set items [list [list pdummy 1] [list tail $tail_units] [list diode $diode_units] [list load $load_units] [list pdummy 1]]
+    set items [list [list pdummy 1] [list diode $diode_units] [list tail $tail_units] [list load $load_units] [list pdummy 1]]
     set x [expr {$pair_left + $ring + 1.0}]
     set placed {}
     foreach item $items {
@@ -459,7 +473,8 @@ proc draw_viel_erramp {} {
     set pmos_bus(tail) [expr {$row_y + $bias_w / 2.0 - 0.6}]
     set pmos_bus(vaux) $row_y
     set pmos_bus(out) [expr {$row_y - $bias_w / 2.0 + 0.6}]
-    set ibn_gates {}
+    set bias_gates(ibn) {}
+    set bias_gates(pbias) {}
     foreach item $placed {
         lassign $item kind nf x width
         apply $place $cell($kind) $x $row_y
@@ -474,26 +489,33 @@ proc draw_viel_erramp {} {
             }
         }
 
-        # Diode-connect the reference strips up to the gate bar, the rest onto their buses
+        # Diode-connect the reference strip up to its gate bar, the rest onto their buses
         foreach offset $offsets net $nets {
             set strip_x [expr {$x + $offset}]
             if {$net eq "ibn" || $kind eq "pdummy"} {
                 apply $vertical $rect m1 $strip_x [expr {$row_y + $bias_w / 2.0 - 0.1}] [expr {$pmos_gate_y + 0.115}] 0.23
             }
-            if {$net ne "ibn"} {
+            if {$net eq "ibn"} {
+                set ibn_strip $strip_x
+            } else {
                 apply $via 1 $strip_x $pmos_bus($net)
             }
         }
         if {$kind eq "pdummy"} {
             apply $horizontal $rect m1 [expr {$x + [lindex $offsets 0] - 0.115}] [expr {$x + [lindex $offsets end] + 0.115}] $pmos_gate_y 0.23
         } else {
-            foreach g [apply $gates $bias_l $nf] {lappend ibn_gates [expr {$x + $g}]}
+            set net [expr {$kind eq "diode" ? "ibn" : "pbias"}]
+            foreach g [apply $gates $bias_l $nf] {lappend bias_gates($net) [expr {$x + $g}]}
         }
         set extent($kind) [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]]
     }
+
+    # Draw the ibn bar over the diode alone and the pbias bar across tail and load
     set half_gate [expr {$bias_l / 2.0 - 0.02}]
-    set ibn_x0 [expr {[lindex $ibn_gates 0] - $half_gate}]
-    apply $rect m1 $ibn_x0 [expr {$pmos_gate_y - 0.115}] [expr {[lindex $ibn_gates end] + $half_gate}] [expr {$pmos_gate_y + 0.115}]
+    set ibn_x0 [expr {[lindex $bias_gates(ibn) 0] - $half_gate}]
+    apply $rect m1 $ibn_x0 [expr {$pmos_gate_y - 0.115}] [expr {$ibn_strip + 0.115}] [expr {$pmos_gate_y + 0.115}]
+    set pbias_x0 [expr {[lindex $bias_gates(pbias) 0] - $half_gate}]
+    apply $rect m1 $pbias_x0 [expr {$pmos_gate_y - 0.115}] [expr {[lindex $bias_gates(pbias) end] + $half_gate}] [expr {$pmos_gate_y + 0.115}]
     apply $via 1 [expr {$ibn_x0 + 0.2}] $pmos_gate_y
     apply $rect m2 0 [expr {$pmos_gate_y - 0.2}] [expr {$ibn_x0 + 0.33}] [expr {$pmos_gate_y + 0.2}]
     set port(ibn) [list m2 0.3 $pmos_gate_y]
@@ -516,16 +538,52 @@ proc draw_viel_erramp {} {
     apply $rect m2 [lindex $extent(load) 0] [expr {$pmos_bus(out) - 0.25}] [expr {$load_riser + 0.14}] [expr {$pmos_bus(out) + 0.25}]
     apply $via 2 $load_riser $pmos_bus(out)
 
-    # Place Cc and Cg right of the transistors, Cc above the NMOS row
-    puts "viel_erramp: placing the capacitors"
-    set column_right [expr {max($p_right, [dict get $riser_x splitr] + 0.25, $load_riser + 0.2)}]
+    # Place the filter resistor above the diode, with its pbias end over the start of the pbias bar
+    puts "viel_erramp: drawing the bias filter"
+    set filter_half_w [expr {($filter_fingers * $filter_w + ($filter_fingers - 1) * 0.48) / 2.0}]
+    set filter_end [expr {$filter_half_w - $filter_w / 2.0}]
+    set filter_x [expr {$pbias_x0 + 0.5 - $filter_end}]
+    set filter_y [expr {$p_top + 2.5 + $filter_finger_l / 2.0}]
+    set contact_y [expr {$filter_y - $filter_finger_l / 2.0 + 1.08}]
+    apply $place $cell(filter) $filter_x $filter_y
+
+    # Contact the li ends and drop them on metal 2 onto the ibn line and the pbias bar
+    foreach {net side} {ibn -1 pbias 1} {
+        set x [expr {$filter_x + $side * $filter_end}]
+        apply $rect mcon [expr {$x - 0.085}] [expr {$contact_y - 0.5}] [expr {$x + 0.085}] [expr {$contact_y + 0.5}]
+        apply $rect m1 [expr {$x - 0.145}] [expr {$contact_y - 0.56}] [expr {$x + 0.145}] [expr {$contact_y + 0.56}]
+        apply $via 1 $x $contact_y
+        apply $vertical $rect m2 $x $pmos_gate_y $contact_y 0.26
+        set filter_contact($net) $x
+    }
+    apply $via 1 $filter_contact(pbias) $pmos_gate_y
+
+    # Place Cf right of the resistor, its top plate on the pbias end by metal 4, its bottom plate on the ring
+    set cf_half_w [expr {$cf_side / 2.0 + 0.93}]
+    set cf_half_h [expr {$cf_side / 2.0 + 0.2}]
+    set cf_x [expr {$filter_x + $filter_half_w + 2.0 + $cf_half_w}]
+    set cf_y [expr {$contact_y - 2.0 + $cf_half_h}]
+    apply $place $cell(cf) $cf_x $cf_y
+    set x $filter_contact(pbias)
+    apply $via {2 3} $x $contact_y
+    apply $rect m3 [expr {$x - 0.25}] [expr {$contact_y - 0.25}] [expr {$x + 0.25}] [expr {$contact_y + 0.25}]
+    apply $rect m4 [expr {$x - 0.3}] [expr {$contact_y - 0.5}] [expr {$cf_x - $cf_half_w + 1.5}] [expr {$contact_y + 0.5}]
+    set y [expr {$p_top - $ring / 2.0}]
+    apply $via {1 2} $cf_x $y
+    apply $rect m3 [expr {$cf_x - 0.25}] $y [expr {$cf_x + 0.25}] [expr {$cf_y - $cf_half_h + 0.5}]
+
+    # Place Cc right of the transistors above the NMOS row, the gate resistor and Cg right of Cc
+    puts "viel_erramp: placing Cc, Cg and the gate resistor"
+    set column_right [expr {max($p_right, $cf_x + $cf_half_w, [dict get $riser_x splitr] + 0.25, $load_riser + 0.2)}]
     set cc_half_w [expr {$cc_side / 2.0 + 0.93}]
     set cc_half_h [expr {$cc_side / 2.0 + 0.2}]
     set cg_half_w [expr {$cg_side / 2.0 + 0.93}]
     set cg_half_h [expr {$cg_side / 2.0 + 0.2}]
+    set gate_resistor_half_w [expr {$gate_resistor_w / 2.0 + 0.2}]
     set cc_x [expr {$column_right + 2.5 + $cc_half_w}]
     set cc_y [expr {$nmos_top + 2.0 + $cc_half_h}]
-    set cg_x [expr {$cc_x + $cc_half_w + 2.0 + $cg_half_w}]
+    set gate_resistor_x [expr {$cc_x + $cc_half_w + 1.0 + $gate_resistor_half_w}]
+    set cg_x [expr {$gate_resistor_x + $gate_resistor_half_w + 1.0 + $cg_half_w}]
     set cg_y $cg_half_h
     apply $place $cell(cc) $cc_x $cc_y
     apply $place $cell(cg) $cg_x $cg_y
@@ -534,7 +592,8 @@ proc draw_viel_erramp {} {
     set cc_bottom [expr {$cc_y - $cc_half_h}]
     set cc_top [expr {$cc_y + $cc_half_h}]
     set cg_left [expr {$cg_x - $cg_half_w}]
-    set cg_top [expr {$cg_y + $cg_half_h}]
+    set gate_resistor_y [expr {($cc_bottom + min($cc_top, 2 * $cg_half_h)) / 2.0}]
+    apply $place $cell(gate_resistor) $gate_resistor_x $gate_resistor_y
     set channel [expr {$cc_left - 1.5}]
 
     # Join splitr to the top plate of Cc on metal 4, stepping down in the channel if Cc ends lower
@@ -556,13 +615,15 @@ proc draw_viel_erramp {} {
     apply $rect m3 [expr {$channel - 0.25}] $land [expr {$channel + 0.25}] $y
     apply $rect m3 [expr {$channel - 0.25}] [expr {$land - 0.25}] [expr {$cc_left + 0.5}] [expr {$land + 0.25}]
 
-    # Bridge the bottom-plate contact of Cc to the top plate of Cg on metal 4
-    set y [expr {min($cc_y, $cg_top - 3.0)}]
-    if {$y < $cc_bottom + 3.0} {
-        error "viel_erramp: Cc and Cg do not overlap enough to bridge"
-    }
-    apply $rect m4 [expr {$cc_right - 0.5}] [expr {$y - 2.5}] [expr {$cg_left + 1.5}] [expr {$y + 2.5}]
-    set port(out) [list m4 [expr {($cc_right + $cg_left) / 2.0}] $y]
+    # Join the bottom plate of Cc to the gate resistor on metal 3 and the resistor to the top plate of Cg on metal 4
+    set y [expr {$gate_resistor_y + $gate_resistor_l / 2.0 + 1.0}]
+    apply $via {1 2} $gate_resistor_x $y
+    apply $horizontal $rect m3 [expr {$cc_right - 1.0}] [expr {$gate_resistor_x + 0.25}] $y 1.0
+    set port(out) [list m3 [expr {$cc_right + 0.5}] $y]
+    set y [expr {$gate_resistor_y - $gate_resistor_l / 2.0 - 1.0}]
+    apply $via {1 2 3} $gate_resistor_x $y
+    apply $rect m3 [expr {$gate_resistor_x - 0.25}] [expr {$y - 0.25}] [expr {$gate_resistor_x + 0.25}] [expr {$y + 0.25}]
+    apply $horizontal $rect m4 [expr {$gate_resistor_x - 0.25}] [expr {$cg_left + 1.5}] $y 1.0
 
     # Strap the NMOS ring to the bottom plate of Cg along the bottom edge
     apply $via {1 2} [expr {$n_right - $ring / 2.0}] [expr {$ring / 2.0}]
