@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/viel.toml
 
-.PHONY: all deps sim test layout signoff crossings clean
+.PHONY: all deps sim test layout layout-png signoff crossings clean
 
 all: test
 
@@ -27,6 +27,11 @@ layout:
 	@for cell in viel_erramp viel_clamp viel_pass; do \
 	  test -s build/layout/$$cell.gds || { echo "layout: build/layout/$$cell.gds was not written"; exit 1; }; \
 	done
+
+# layout plots for the docs, drawn with the kit's KLayout layer colours
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
 # full sign-off of every configuration
 signoff: layout
