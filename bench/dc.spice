@@ -15,7 +15,10 @@ xdut vin vaux vref vout 0 viel
 .control
 set num_threads=1
 save vout @m.xdut.xcore.xbias.xm8.msky130_fd_pr__nfet_g5v0d10v5[id]
-dc iload 50u 10m 50u
+* 21 points, 50 uA to 10 mA: the output moves smoothly with the load, and each point
+* ngspice falls back to gmin stepping at each point, about half a second with the
+* extracted 300-finger pass device
+dc iload 50u 10m 0.4975m
 
 * output extremes over the load range
 let vout_min = -1
