@@ -101,6 +101,25 @@ proc draw_viel_erramp {} {
         }
         return $found
     }}
+    set wire_strips {{rect horizontal vertical via x offsets nets diode_net dummy strip_bottom gate_y buses} {
+        # Diode-connect the strips of diode_net, and all of a dummy's, up to the gate bar; the rest go onto their buses
+        set diode_strips {}
+        foreach offset $offsets net $nets {
+            set strip_x [expr {$x + $offset}]
+            if {$net eq $diode_net || $dummy} {
+                apply $vertical $rect m1 $strip_x $strip_bottom [expr {$gate_y + 0.115}] 0.23
+            }
+            if {$net eq $diode_net} {
+                lappend diode_strips $strip_x
+            } else {
+                apply $via 1 $strip_x [dict get $buses $net]
+            }
+        }
+        if {$dummy} {
+            apply $horizontal $rect m1 [expr {$x + [lindex $offsets 0] - 0.115}] [expr {$x + [lindex $offsets end] + 0.115}] $gate_y 0.23
+        }
+        return $diode_strips
+    }}
     set tap_ring {{rect x0 y0 x1 y1 w diffusion contact} {
         foreach {a0 b0 a1 b1 across} [list \
                 $x0 $y0 $x1 [expr {$y0 + $w}] 0 \
@@ -406,20 +425,8 @@ proc draw_viel_erramp {} {
         }
 
         # Diode-connect the A strips up to the gate bar, the rest onto their buses
-        foreach offset $offsets net $nets {
-            set strip_x [expr {$x + $offset}]
-            if {$net eq "diode" || $kind eq "ndummy"} {
-                apply $vertical $rect m1 $strip_x [expr {$row_y + $mirror_w / 2.0 - 0.1}] [expr {$nmos_gate_y + 0.115}] 0.23
-            }
-            if {$net eq "diode"} {
-                lappend diode_strips $strip_x
-            } else {
-                apply $via 1 $strip_x $nmos_bus($net)
-            }
-        }
-        if {$kind eq "ndummy"} {
-            apply $horizontal $rect m1 [expr {$x + [lindex $offsets 0] - 0.115}] [expr {$x + [lindex $offsets end] + 0.115}] $nmos_gate_y 0.23
-        }
+        lappend diode_strips {*}[apply $wire_strips $rect $horizontal $vertical $via $x $offsets $nets diode \
+            [expr {$kind eq "ndummy"}] [expr {$row_y + $mirror_w / 2.0 - 0.1}] $nmos_gate_y [array get nmos_bus]]
     }
     set half_gate [expr {$mirror_l / 2.0 - 0.02}]
     apply $rect m1 [expr {min([lindex $diode_strips 0] - 0.115, [lindex $mirror_gates 0] - $half_gate)}] [expr {$nmos_gate_y - 0.115}] \
@@ -490,20 +497,10 @@ proc draw_viel_erramp {} {
         }
 
         # Diode-connect the reference strip up to its gate bar, the rest onto their buses
-        foreach offset $offsets net $nets {
-            set strip_x [expr {$x + $offset}]
-            if {$net eq "ibn" || $kind eq "pdummy"} {
-                apply $vertical $rect m1 $strip_x [expr {$row_y + $bias_w / 2.0 - 0.1}] [expr {$pmos_gate_y + 0.115}] 0.23
-            }
-            if {$net eq "ibn"} {
-                set ibn_strip $strip_x
-            } else {
-                apply $via 1 $strip_x $pmos_bus($net)
-            }
-        }
-        if {$kind eq "pdummy"} {
-            apply $horizontal $rect m1 [expr {$x + [lindex $offsets 0] - 0.115}] [expr {$x + [lindex $offsets end] + 0.115}] $pmos_gate_y 0.23
-        } else {
+        set found [apply $wire_strips $rect $horizontal $vertical $via $x $offsets $nets ibn \
+            [expr {$kind eq "pdummy"}] [expr {$row_y + $bias_w / 2.0 - 0.1}] $pmos_gate_y [array get pmos_bus]]
+        if {[llength $found]} {set ibn_strip [lindex $found end]}
+        if {$kind ne "pdummy"} {
             set net [expr {$kind eq "diode" ? "ibn" : "pbias"}]
             foreach g [apply $gates $bias_l $nf] {lappend bias_gates($net) [expr {$x + $g}]}
         }

@@ -8,8 +8,9 @@ import subprocess
 import sys
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)", re.M)
-KEPT = ("pm_deg", "psrr_1m_db", "psrr_10m_db", "dev_mv", "vout_min_v", "vout_max_v",
-        "settle_us", "vgs_max_v", "vout_err_pct", "iq_ua", "ib_ua", "bias_ua")
+KEPT = ("pm_deg", "gm_db", "psrr_1m_db", "psrr_10m_db", "dev_mv", "vout_min_v", "vout_max_v",
+        "settle_us", "vgs_max_v", "vout_peak_v", "vout_err_pct", "iq_ua", "ib_ua", "bias_ua",
+        "noise_uvrms")
 
 
 def swap_deck(deck, passives):
@@ -19,7 +20,7 @@ def swap_deck(deck, passives):
                   lambda match: f"rescap/res_{passives}__cap_{passives}{match.group(1) or ''}.spice", deck)
 
 
-def rerun(run, passives):
+def rerun(run, passives, init):
     folder = os.path.dirname(run)
     copy = f"{folder}_passives_{passives}"
     shutil.rmtree(copy, ignore_errors=True)
@@ -28,21 +29,28 @@ def rerun(run, passives):
         deck = swap_deck(handle.read(), passives)
     with open(f"{copy}/run.sp", "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=copy, capture_output=True, text=True)
+    # the same ngspice settings as signoff's run (compatibility mode, and with it the extracted cells' scale)
+    env = dict(os.environ, SPICE_USERINIT_DIR=init)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=copy, capture_output=True, text=True, env=env)
     figures = {name: value for name, value in FIGURE.findall(result.stdout) if name in KEPT}
-    return os.path.basename(folder), result.returncode, figures
+    bench = os.path.basename(os.path.dirname(folder))
+    return f"{bench}/{os.path.basename(folder)}", result.returncode, figures
 
 
 def main():
     source, passives = sys.argv[1], sys.argv[2]
-    runs = sorted(glob.glob(f"{source}/spec/*/*/run.sp"))
+    # signoff's own runs, not the copies of an earlier swap
+    runs = sorted(run for run in glob.glob(f"{source}/spec/*/*/run.sp") if "_passives_" not in run)
     if not runs:
         sys.exit(f"passive_swap: no decks under {source}")
+    init = os.path.abspath(f"{source}/spice")
+    if not os.path.isfile(f"{init}/.spiceinit"):
+        sys.exit(f"passive_swap: no .spiceinit from signoff under {init}")
 
     # rerun each deck with the other passive corner
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        for name, code, figures in pool.map(lambda run: rerun(run, passives), runs):
+        for name, code, figures in pool.map(lambda run: rerun(run, passives, init), runs):
             print(f"{name} passives {passives}: exit {code} {figures}", flush=True)
             failed += code != 0
     sys.exit(1 if failed else 0)
