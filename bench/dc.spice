@@ -12,12 +12,16 @@ iload vout 0 50u
 cload vout 0 10p
 xdut vin vaux vref vout 0 viel
 
+* reltol 1e-4: from one load point to the next, the default 1e-3 would accept a solution
+* up to about 1 mV off at 1.2 V
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save vout @m.xdut.xcore.xbias.xm8.msky130_fd_pr__nfet_g5v0d10v5[id]
-* 21 points, 50 uA to 10 mA: the output moves smoothly with the load, and each point
-* ngspice falls back to gmin stepping at each point, about half a second with the
-* extracted 300-finger pass device
+* 21 points, 50 uA to 10 mA: the output moves smoothly with the load, and at each point
+* ngspice falls back to gmin stepping, about half a second with the extracted
+* 300-finger pass device
 dc iload 50u 10m 0.4975m
 
 * output extremes over the load range
