@@ -122,17 +122,115 @@ clone of commit aa76896 on 2026-12-24, unless the entry says otherwise.
      - 57.6 degrees at tt (50 uA), 51.0 degrees worst (ff_hot); load step
        74.1 mV at tt, 102.9 mV worst.
 
+Review of the first cut
+-----------------------
+
+A review of the first cut read its netlists and reran the loop, rejection,
+load-step, start-up and noise decks that CI generated, at tt, ss_cold,
+ss_hot and ff_hot, and found faults that no row saw. Each has a test or run
+below. The "before" figures are from the first cut on the schematic (the CI
+run of commit aa76896 and its generated decks); the "after" figures are
+from the run of ``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a fresh clone of commit dcc9d45 on 2026-12-24, with the error amplifier, clamp and pass device simulated
+from their Magic extraction and the bias generator, divider and output
+capacitor as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, figure
+   * - F1
+     - 10 mA: the loop gain stays at -3 to -6 dB from 2 MHz up to the local
+       resonance of the Cc loop near 17 MHz, where its lag passes 180
+       degrees. Gain margin 4.5 dB at tt, 2.8 dB at ff, -40 C, 200 pF. The
+       phase margin read about 100 degrees and saw none of it.
+     - hides ringing at 20 MHz after a load step
+     - About 700 ohm in series with the 12 pF gate capacitor (its zero near
+       20 MHz gives the local loop its phase back), 20 kohm in series with
+       the divider's 9.8 pF feedforward capacitor (the feedback factor stops
+       at 0.62 above 5 MHz), and Cc from 8 to 16 pF with the wider pair of
+       F2. See the note on the gain margin.
+     - The loop bench prints ``gm_db``, with known-answer tests for a known
+       margin, a lag that never reaches 180 degrees and a second unity
+       crossing. Project rows gain_margin and gain_margin_fast_cold (at
+       least 10 dB): at least 12.5 dB at every corner (ff_hot, 200 pF, 10 mA), 12.5 dB at tt, and 11.0 dB at ff, -40 C, 200 pF, 10 mA, against 4.5 dB at tt and 2.8 dB at that crossing before.
+   * - F2
+     - Output noise from 10 Hz to 10 MHz, reference source noiseless: 157
+       uV at tt and 50 uA, 194 uV at tt and 10 mA, up to about 232 uV at
+       ss_hot, against the 60 uV stretch row. The bias generator's current
+       noise, copied into the tail and the second-stage load, led, then the
+       NMOS mirror's flicker noise.
+     - breaks output_noise (stretch)
+     - A 320 kohm and 5 pF filter on the tail's and load's gate line, the
+       mirror from L = 4 to 8 um, the pair from W = 12 to 36 um a unit, the
+       second stage and load from six to eight units. See the note on the
+       output noise.
+     - Bench ``noise`` (``.noise`` at VOUT, the reference source made
+       noiseless), known-answer tests on a resistor divider, project stretch
+       row noise_transistors at 50 uA and 10 mA, every corner: 46.8 and 51.2 uV at tt (50 uA and 10 mA), 58.0 uV at worst (ff_hot, 10 mA), against 157 to 232 uV before.
+   * - F3
+     - Power-up with VAUX first: VOUT follows VIN up to 1.35 V (ff_hot, 50 uA)
+       and 1.32 V (ss_cold, 10 mA) before the loop takes over, because the
+       gate waits at the clamp voltage above VOUT.
+     - no row; the loads are 1.8 V devices
+     - None in the circuit: the overshoot stays below the 1.8 V loads' rating
+       and ends within the start-up row's settling time. The README gives it.
+     - The startup bench prints ``vout_peak_v``: 1.40 V at tt and 1.41 V at worst (ss_hot, 50 uA, VAUX first); 1.415 V at the crossings (ff with high passives).
+   * - F4
+     - The compensation fault's patch carried a stale context line (the
+       gate capacitor's old 8 pF); the bench tests named the kit by an
+       absolute path.
+     - fault applied with fuzz; tests tied to one machine
+     - The patch is regenerated against the present files and now also
+       carries the slip into the layout script (the amplifier is simulated
+       from its extraction, so a schematic-only patch no longer reached the
+       simulation). The tests take the kit from ``$PDK_ROOT`` and fail when
+       it is unset.
+     - Fault cc_feedback_side with ``build = "make layout"``: phase margin -81.5 degrees at ff_hot, caught.
+   * - M1
+     - Matching beyond the output rows: the clamp's two diode thresholds at
+       ff_hot, and the kick of the bias start-up against leakage after a
+       1 ms ramp at ss_cold.
+     - hides a leaky clamp or a dead bias in one part in thirty
+     - The bias generator's matched devices at four times the area, each
+       unit its own instance (see the note on the bias under mismatch).
+     - Project rows clamp_current_mismatch and bias_startup_mismatch, 30
+       fixed-seed samples each: clamp 0.088 to 0.102 uA (limit 1 uA), bias settled in 0 us in every sample (limit 10 us).
+   * - L1
+     - The drawn core: the split-length pair's matching, the pass device's
+       and clamp's wells, and the wiring capacitance that the schematic only
+       estimated.
+     - every row, on the extracted core
+     - ``layout/viel_core.tcl`` draws the three cells from the kit's device
+       generators: the pair in common centroid with both halves of a unit
+       together and dummies at the ends, the NMOS mirror interdigitated,
+       the second stage on the mirror's density, the pass device's 300
+       fingers sharing their junctions, pass device and clamp in deep n-well
+       with p-well and deep n-well on VOUT inside guard rings. The wire
+       estimates that extraction now covers were removed; those between the
+       blocks stay in ``cir/viel.spice``.
+     - Configurations viel_erramp, viel_clamp and viel_pass (DRC, LVS,
+       extraction and one bench of the block alone); fault
+       pair_unit_swapped fails lvs. All three end SIGNOFF PASS: zero DRC errors in KLayout and Magic, LVS match; amplifier gain 84.7 dB at worst, clamp 1.55 V with 60 uA forced, pass device gm/gds 52.1 at worst. Every row of the regulator's configuration is met on the extracted core.
+
 Crossings and power-down
 ------------------------
 
 The crossings were run once outside CI by ``make crossings`` on
-2026-12-24, on the schematic with mismatch off. The fast corner was run
-with both rails at their minimum (VIN 1.62 V, VAUX 2.97 V, 105 C) and at
--40 C. Each slow corner was run with low passives and the fast corner with
-high passives, by rerunning signoff's generated decks with the other
-resistor and capacitor includes (``scripts/passive_swap.py``). The bias
-and the clamp were also run alone at these crossings while they were
-designed. Every row held its limit in every case.
+2026-12-24, on commit aae092f with the error amplifier, clamp and pass
+device simulated from their extraction and mismatch off. Later commits
+changed no circuit. The fast corner
+was run with both rails at their minimum (VIN 1.62 V, VAUX 2.97 V, 105 C)
+and at -40 C. Each slow corner was run with low passives and the fast
+corner with high passives, by rerunning signoff's generated decks with the
+other resistor and capacitor includes and signoff's own ngspice settings
+(``scripts/passive_swap.py`` of commit fd0d9a5). Every row held its limit in every case,
+except the quiescent current, which the specification holds at typical
+only (below).
 
 .. list-table::
    :header-rows: 1
@@ -143,39 +241,61 @@ designed. Every row held its limit in every case.
      - ss, low passives
      - ff, high passives
    * - Phase margin, 50 uA and 10 mA
-     - 64.5 deg
-     - 72.0 deg
-     - 65.1 deg
-     - 65.3 deg
+     - 66.8 deg
+     - 73.6 deg
+     - 67.5 deg
+     - 66.9 deg
    * - Phase margin, no load, 200 pF
-     - 41.0 deg
-     - 48.4 deg
-     - 41.4 deg
-     - 42.3 deg
-   * - Load step
-     - 85.2 mV
-     - 53.6 mV
-     - 84.1 mV
-     - 102.4 mV
+     - 43.8 deg
+     - 50.9 deg
+     - 44.4 deg
+     - 43.4 deg
+   * - Gain margin, 50 uA and 10 mA, 10 and 200 pF
+     - 12.5 dB
+     - 11.0 dB
+     - 10.7 dB
+     - 14.3 dB
+   * - Load step, 10 and 200 pF
+     - 100.2 mV
+     - 68.0 mV
+     - 99.5 mV
+     - 114.6 mV
    * - Rejection at 1 MHz
-     - 38.9 dB
-     - 43.4 dB
-     - 38.9 dB
-     - 39.5 dB
+     - 35.5 dB
+     - 39.8 dB
+     - 35.6 dB
+     - 36.3 dB
+   * - Output noise, 10 Hz to 10 MHz
+     - 58.0 uV
+     - 46.3 uV
+     - 58.8 uV
+     - 55.4 uV
    * - Gate-source voltage, power-up
-     - 1.24 V
-     - 1.31 V
-     - 1.41 V
-     - 1.20 V
+     - 1.28 V
+     - 1.34 V
+     - 1.45 V
+     - 1.23 V
+   * - Highest VOUT during power-up
+     - 1.380 V
+     - 1.389 V
+     - 1.389 V
+     - 1.415 V
 
-The quiescent current rises above 150 uA at the fast hot corner (156.6 uA
-with its own rails, 152.4 uA with both rails low) and at ss, 105 C with low
-passives (154.6 uA), where the bias runs at 5.7 uA instead of 4 uA. The
-specification holds the quiescent current at typical only, where it is
-118.8 uA. Mismatch was not run at the crossings.
+The gain margin at ss with low passives (10.7 dB) is the least of all
+cases: at ss_cold, 10 mA and 200 pF the smaller Cg and Cc raise the local
+loop's resonance. The ss column is both slow corners together, and the
+-40 C cases of the fast cold row rerun at the slow corners are in it.
+
+The quiescent current rises above 150 uA at the fast hot corner (168.0 uA
+with its own rails, 163.4 uA with both rails low) and at ss, 105 C with
+low passives (165.7 uA), where the bias runs at 5.7 uA instead of 4 uA and
+the tail, second stage and load copy it. The specification holds the
+quiescent current at typical only, where it is 127.6 uA. Mismatch was not
+run at the crossings.
 
 The fast cold crossing first showed a second unity crossing of the loop
 gain at 10 mA with 200 pF (see the note on the local compensation loop).
 It was mended with a larger gate capacitor and is kept as the project row
-phase_margin_fast_cold. Power-down in both orders is now a bench of its
-own with two project rows, run at every corner in CI.
+phase_margin_fast_cold, with gain_margin_fast_cold beside it. Power-down
+in both orders is a bench of its own with two project rows, run at every
+corner in CI.

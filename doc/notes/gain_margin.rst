@@ -69,17 +69,24 @@ second stage keeps its short devices.
 Fix
 ---
 
-- A resistor of about 500 ohm in series with the 12 pF gate capacitor. Its
-  zero near 25 MHz returns phase to the local loop where it crosses over,
-  and the resonance no longer peaks. Above about 1 kohm the local loop
-  loses its own margin and oscillates.
-- 13 kohm in series with the feedforward capacitor. The feedback factor
-  stops at 0.66 above 5 MHz, which takes 3.6 dB off the loop gain at the
-  resonance while keeping most of the lead at the light-load crossover.
-- Cc from 8 pF to 12.9 pF, which lowers the crossover at light load by
-  about a third and buys back the zero-load margin. The load step at ss_hot
-  rises from 104.5 mV to about 110 mV as a result.
+The first two levers of the last row were kept, and the sizes moved once
+more when the pair was widened for the output noise:
+
+- About 700 ohm (a res_high_po of 2.85 by 6 um) in series with the 12 pF
+  gate capacitor. Its zero near 20 MHz returns phase to the local loop
+  where it crosses over, and the resonance no longer peaks. Above about
+  1.1 kohm the local loop loses its own margin and oscillates.
+- 20 kohm in series with the feedforward capacitor. The feedback factor
+  stops at 0.62 above 5 MHz, which takes about 4 dB off the loop gain at
+  the resonance while keeping most of the lead at the light-load
+  crossover.
+- Cc went from 8 pF to 12.9 pF with these two, and to 16 pF when the pair
+  went from W = 12 to 36 um a unit (see the note on the output noise):
+  the pair's gm rose, and Cc holds the crossover near 0.9 MHz at 50 uA,
+  low enough for the zero-load output pole. The load step at ss_hot rose
+  from 104.5 mV in the first cut to 113.8 mV on the extracted core.
 
 The loop bench prints ``gm_db``, and the project rows gain_margin and
-gain_margin_fast_cold hold it to at least 10 dB. Their figures, on the
-extracted core, are in the README.
+gain_margin_fast_cold hold it to at least 10 dB. On the extracted core
+(the run of ``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a fresh clone of commit dcc9d45 on 2026-12-24) the least gain margin is 12.5 dB (ff_hot, 200 pF, 10 mA), and 11.0 dB at the fast
+cold crossing; the figure at each corner is in the README.

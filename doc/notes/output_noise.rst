@@ -29,8 +29,15 @@ Fix
   its flicker current noise fourfold. The total at tt and 50 uA then fell
   to 56 uV.
 
-What was tried and what is left
--------------------------------
+- The pair went from W = 12 to 36 um a unit (W/L = 72/4 a side), which
+  brings it toward moderate inversion: its gm at 20 uA a side rises and
+  its input-referred thermal noise falls. The second stage and its load
+  went from six to eight units, and Cc from 12.9 to 16 pF to hold the
+  crossover (see the note on the gain margin). On the schematic the totals
+  then lay between 41 and 58 uV over the four corners at 50 uA and 10 mA.
+
+What was tried
+--------------
 
 - A mirror of L = 12 and 16 um gave 52 to 65 uV, but with the second stage
   on the mirror's density the zero-load phase margin fell to 35 degrees,
@@ -39,11 +46,12 @@ What was tried and what is left
 - A narrower mirror (W/L of 1.7 instead of 5) lowered its thermal noise by
   a quarter and cost the same margin through the second stage's gm.
 
-The row is still missed at the hot corners and at ff_hot. What remains is
-the pair itself and the mirror's thermal noise. The pair runs in strong
-inversion (W/L = 12 at 20 uA a side), which puts about 13 nV/rtHz at the
-input, and the output sees twice that below the crossover and about the
-same above it, up to the gate pole near 20 MHz. Reaching 60 uV needs an
-input pair close to weak inversion, several times wider, with Cc, the
-split node and the common-centroid layout resized to it. The row gates
-nothing, and its figures at every corner are in the README.
+Result
+------
+
+On the extracted core (the run of ``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a fresh clone of commit dcc9d45 on 2026-12-24) the stretch row noise_transistors is met
+at every corner and both loads: 40.6 uV (ss_cold, 50 uA) to 58.0 uV (ff_hot, 10 mA), 46.8 and 51.2 uV at tt. The largest figure is at
+ff_hot and 10 mA, where the gate pole moves up and the noise bandwidth
+widens. The figure at each corner is in the README. The stretch row of the
+specification, output_noise, is the model's figure and stands with the
+model in the pending list.

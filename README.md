@@ -21,38 +21,68 @@ The lineage of this design used a charge pump above the input rail and a pre-reg
 
 ## Results
 
-Every figure below comes from the schematic (every MOS with junction areas, estimated wire loads), from the run of `signoff run signoff/viel.toml` that `bash .ci/run` made in a fresh clone of commit aa76896 on 2026-12-24 (the configuration of kind models, whole). Later commits changed no circuit. The worst value is taken over the four locked corners and, for the output rows, over 30 fixed-seed mismatch samples at each corner. No block is drawn yet, so no figure is from an extracted layout. The full table is written to `build/signoff/viel/spec/table.md` by each run.
+Every figure below comes from the run of `signoff run signoff/viel.toml` that `bash .ci/run` made in a fresh clone of commit dcc9d45 on 2026-12-24 (the whole CI run took 532 s on 8 cores). In that run the error amplifier, the clamp and the pass device are simulated from their Magic extraction (devices, junctions and wiring capacitance), and the bias generator, divider and output capacitor from their schematics with estimated wire loads between the blocks. "Extracted core" in the tables means this mix. The worst value is taken over the four locked corners and, for the output rows, over 30 fixed-seed mismatch samples at each corner. The full table is written to `build/signoff/viel/spec/table.md` by each run.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| Output, lowest (output_low) | ≥ 1.164 V | 1.1845 V | 1.1837 V (ss_cold, sample 18) | met, schematic |
-| Output, highest (output_high) | ≤ 1.236 V | 1.2145 V | 1.2153 V (ss_cold, sample 4) | met, schematic |
-| Phase margin at 50 uA and 10 mA | ≥ 45° | 69.5° | 63.9° (ff_hot, 50 uA) | met, schematic |
-| Load step 50 uA to 10 mA, 1 us edges | ≤ 120 mV | 75.0 mV | 104.5 mV (ss_hot) | met, schematic |
-| Rejection at 1 MHz (50 uA, 1 mA, 10 mA) | ≥ 30 dB | 40.6 dB | 37.6 dB (ss_hot, 50 uA) | met, schematic |
-| Line step 200 mV in 2 us | ≤ 40 mV | 0.20 mV | 0.29 mV (ss_hot, 10 mA) | met, schematic |
-| Quiescent current, both rails, no load | ≤ 150 uA | 118.8 uA | (typical only) | met, schematic |
-| Start-up settling, both orders, 50 uA and 10 mA | ≤ 20 us | 0 us | 0.19 us (ss_cold, VIN first, 10 mA) | met, schematic |
-| Rejection at 10 MHz (stretch) | ≥ 20 dB | 25.7 dB | 22.3 dB (ss_hot, 1 mA) | met, schematic |
+| Output, lowest (output_low) | ≥ 1.164 V | 1.1942 V | 1.1917 V (ff_hot, sample 24) | met, extracted core |
+| Output, highest (output_high) | ≤ 1.236 V | 1.2076 V | 1.2083 V (ss_cold, sample 19) | met, extracted core |
+| Phase margin at 50 uA and 10 mA | ≥ 45° | 71.1° | 66.2° (ff_hot, 50 uA) | met, extracted core |
+| Load step 50 uA to 10 mA, 1 us edges | ≤ 120 mV | 88.2 mV | 113.8 mV (ss_hot) | met, extracted core |
+| Rejection at 1 MHz (50 uA, 1 mA, 10 mA) | ≥ 30 dB | 37.0 dB | 34.7 dB (ss_hot, 50 uA) | met, extracted core |
+| Line step 200 mV in 2 us | ≤ 40 mV | 0.33 mV | 0.47 mV (ss_hot, 10 mA) | met, extracted core |
+| Quiescent current, both rails, no load | ≤ 150 uA | 127.6 uA | (typical only) | met, extracted core |
+| Start-up settling, both orders, 50 uA and 10 mA | ≤ 20 us | 3.79 us | 7.86 us (ss_cold, VIN first, 10 mA) | met, extracted core |
+| Rejection at 10 MHz (stretch) | ≥ 20 dB | 28.9 dB | 26.9 dB (ss_hot, 10 mA) | met, extracted core |
 | Output noise, 10 Hz to 10 MHz (stretch, model) | ≤ 60 uVrms | | | not built (model) |
-| Function at typical | ≤ 3 % | 0.001 % | | met, schematic |
-| Function at every corner | ≤ 3 % | 0.001 % | 0.003 % (ss_hot) | met, schematic |
-| Bias settling after a 10 us and a 1 ms VAUX ramp | ≤ 10 us | 0 us | 0 us | met, schematic |
-| Gate-source voltage during power-up | ≤ 1.8 V | 1.30 V | 1.38 V (ss_cold, VAUX first) | met, schematic |
-| Clamp current in operation | ≤ 1 uA | 0.010 uA | 0.091 uA (ff_hot) | met, schematic |
+| Function at typical | ≤ 3 % | 0.095 % | | met, extracted core |
+| Function at every corner | ≤ 3 % | 0.095 % | 0.253 % (ff_hot) | met, extracted core |
+| Bias settling after a 10 us and a 1 ms VAUX ramp | ≤ 10 us | 0 us | 0.068 us (ss_cold, 10 us ramp) | met, extracted core |
+| Gate-source voltage during power-up | ≤ 1.8 V | 1.34 V | 1.39 V (ss_cold, VAUX first) | met, extracted core |
+| Clamp current in operation | ≤ 1 uA | 0.010 uA | 0.092 uA (ff_hot) | met, extracted core |
 | Model against transistors, rejection at 1 MHz | ≤ 3 dB | | | not built (model) |
 
 Project rows, from the same run:
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
-| Phase margin with no external load, 10 pF and 200 pF on VOUT | ≥ 40° | 57.5° / 45.8° | 40.7° (ff_hot, 200 pF) | met, schematic |
-| Phase margin at 50 uA and 10 mA with 200 pF on VOUT | ≥ 45° | 57.6° | 51.0° (ff_hot, 50 uA) | met, schematic |
-| Load step with 200 pF on VOUT | ≤ 120 mV | 74.1 mV | 102.9 mV (ss_hot) | met, schematic |
-| Phase margin at ff, −40 °C, 50 uA and 10 mA, 10 pF and 200 pF | ≥ 45° | | 58.8° (200 pF, 50 uA) | met, schematic |
-| Bias from a zero-current operating point (ss_cold, ff_hot) | 2.2 to 7.5 uA | | 2.76 uA (ss_cold), 5.73 uA (ff_hot) | met, schematic |
-| Gate-source voltage during power-down, either order | ≤ 1.8 V | 1.31 V | 1.39 V (ss_cold, VIN first) | met, schematic |
-| Lowest output during power-down, either order | ≥ −0.2 V | −13 uV | −0.96 mV (ff_hot, VAUX first) | met, schematic |
+| Phase margin with no external load, 10 pF and 200 pF on VOUT | ≥ 40° | 59.3° / 47.7° | 43.3° (ff_hot, 200 pF) | met, extracted core |
+| Phase margin at 50 uA and 10 mA with 200 pF on VOUT | ≥ 45° | 59.4° | 53.4° (ff_hot, 50 uA) | met, extracted core |
+| Load step with 200 pF on VOUT | ≤ 120 mV | 84.8 mV | 113.8 mV (ss_hot) | met, extracted core |
+| Phase margin at ff, −40 °C, 50 uA and 10 mA, 10 pF and 200 pF | ≥ 45° | | 61.3° (200 pF, 50 uA) | met, extracted core |
+| Gain margin at 50 uA and 10 mA, 10 pF and 200 pF | ≥ 10 dB | 12.5 dB | 12.5 dB (ff_hot, 200 pF, 10 mA) | met, extracted core |
+| Gain margin at ff, −40 °C, 50 uA and 10 mA, 10 pF and 200 pF | ≥ 10 dB | | 11.0 dB (200 pF, 10 mA) | met, extracted core |
+| Output noise on transistors, 10 Hz to 10 MHz, 50 uA and 10 mA (stretch) | ≤ 60 uVrms | 46.8 / 51.2 uV | 58.0 uV (ff_hot, 10 mA) | met, extracted core |
+| Bias from a zero-current operating point (ss_cold, ff_hot) | 2.2 to 7.5 uA | | 2.80 uA (ss_cold), 5.72 uA (ff_hot) | met, extracted core |
+| Gate-source voltage during power-down, either order | ≤ 1.8 V | 1.36 V | 1.42 V (ss_cold, VIN first) | met, extracted core |
+| Lowest output during power-down, either order | ≥ −0.2 V | −2.0 mV | −2.0 mV (tt, VAUX first) | met, extracted core |
+| Clamp current at ff_hot, 30 mismatch samples | ≤ 1 uA | | 0.102 uA (sample 13) | met, extracted core |
+| Bias settling after a 1 ms VAUX ramp at ss_cold, 30 mismatch samples | ≤ 10 us | | 0 us in every sample | met, extracted core |
+
+The gain margin and the output noise at each corner, from the same run:
+
+| Corner | Gain margin, 50 uA (10 pF / 200 pF) | Gain margin, 10 mA (10 pF / 200 pF) | Noise, 50 uA | Noise, 10 mA |
+|---|---|---|---|---|
+| tt | 18.6 / 19.3 dB | 12.8 / 12.5 dB | 46.8 uV | 51.2 uV |
+| ss_cold | 19.7 / 20.4 dB | 13.2 / 12.8 dB | 40.6 uV | 45.6 uV |
+| ss_hot | 19.4 / 19.9 dB | 14.3 / 14.0 dB | 49.0 uV | 56.3 uV |
+| ff_hot | 17.5 / 18.1 dB | 12.8 / 12.5 dB | 54.1 uV | 58.0 uV |
+
+The noise figure is VIEL's own. The `noise` bench makes the 10 kΩ reference source noiseless, because the reference's noise belongs to the host, and that noise reaches VOUT with a gain of two. The stretch row of the specification on output noise is the model's figure and stands with the model.
+
+During power-up with VAUX first, VOUT follows VIN above 1.2 V before the loop takes over, because the gate waits at the clamp voltage above VOUT. The startup bench prints the peak (`vout_peak_v`). In the same run it is 1.40 V at tt and 1.41 V at worst (ss_hot, 50 uA). At the crossings it reached 1.415 V (ff with high passives). No row holds it, since the loads are 1.8 V devices.
+
+Each drawn block also has a configuration of its own, which runs DRC (KLayout and Magic), LVS (Magic and Netgen), extraction and one bench of the block alone. All three ended SIGNOFF PASS in the same CI run:
+
+| Block | Area | Extracted wiring | Own row | Worst |
+|---|---|---|---|---|
+| viel_erramp | 28,781 um² | 2,064 fF | open-loop gain, gate held at 10 mA, ≥ 45 dB | 84.7 dB (ss_hot) |
+| viel_clamp | 115 um² | 19 fF | clamp voltage with 60 uA forced, VOUT at 0 V, ≤ 1.8 V | 1.55 V (ss_cold) |
+| viel_pass | 4,048 um² | 1,464 fF | gm/gds at 50 uA, 1 mA and 10 mA, ≥ 32 | 52.1 (ss_hot, 10 mA) |
+
+Magic also extracts the coupling between metal 3 and metal 4 over the MIM plates in parallel with each MIM device (about 0.69 pF from the split node to the gate beside Cc's 16 pF). It may count part of the plate capacitance twice. That errs on the side of more load and was not corrected. The deep n-well's junction to the substrate is simulated as capacitance only (386 fF from VOUT to VSS with wiring). Neither the schematic nor the layout's LVS netlist holds it as a diode, and the power-down row keeps VOUT above −0.2 V so that it never conducts.
+
+The planted faults: Cc returned to the feedback-side split node, in both the schematic and the layout script, fails the phase-margin row (−81.5° at ff_hot); one unit of the common-centroid pair wired to the wrong input in the layout script fails LVS in the amplifier's configuration. Both were caught in the same run.
 
 What is still open, with its reason, is listed in `signoff/pending`, which CI prints. The crossings of the corners (fast devices with both rails low and at −40 °C, each process corner with the opposite passives) were run once outside CI by `make crossings`, and their figures are in `doc/design_review.rst`.
 
@@ -77,17 +107,30 @@ make sim     # the whole regulator at the typical corner: power-up, load and lin
 make test    # installs the Python packages and runs the measurement tests
 ```
 
-`make signoff` runs the project's sign-off on every configuration in `signoff/`, and `bash .ci/run` is what CI runs.
+`make layout` draws the error amplifier, clamp and pass device with Magic from `layout/viel_core.tcl` and writes their GDS under `build/layout/`. `make layout-png` redraws the layout plots in `doc/img/` from that GDS. `make signoff` runs the project's sign-off on every configuration in `signoff/`, and `bash .ci/run` is what CI runs. `make crossings` runs the corner crossings outside CI.
 
-The circuits are hand-written ngspice subcircuits in `cir/`, one block a file, and the testbenches are plain ngspice decks in `bench/`. `cir/viel.spice` holds `viel` and `viel_open`, the same regulator with its feedback net brought out as `fb_div` and `fb_amp` for the loop-gain bench. Notes on design failures met on the way are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+The circuits are hand-written ngspice subcircuits in `cir/`, one block a file, and the testbenches are plain ngspice decks in `bench/`. `cir/viel.spice` holds `viel` and `viel_open`, the same regulator with its feedback net brought out as `fb_div` and `fb_amp` for the loop-gain bench. Notes on design failures met on the way are in `doc/notes/`, and the review of the plan and of the first cut is in `doc/design_review.rst`.
+
+## Layout
+
+The three drawn cells, from `make layout-png` on commit dcc9d45:
+
+| Error amplifier | Clamp | Pass device |
+|---|---|---|
+| ![viel_erramp](doc/img/layout_viel_erramp.png) | ![viel_clamp](doc/img/layout_viel_clamp.png) | ![viel_pass](doc/img/layout_viel_pass.png) |
+
+The split-length pair sits in common centroid (ABBA over BAAB, both halves of a unit together, dummies at the ends), with the interdigitated NMOS mirror and the second stage below it and Cc, the gate resistor and Cg to the right. The pass device is five rows of 60 fingers of 10 um that share their junctions. It and the clamp sit in deep n-well with the p-well and deep n-well on VOUT, inside substrate guard rings.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| signoff | the project's sign-off: runs the benches at the locked corners and with mismatch, and judges each figure against the specification |
+| Magic | the core layout from the kit's device generators, DRC and extraction |
+| Netgen | LVS |
+| KLayout | DRC with the kit's deck, and the layout plots (its Python module) |
+| signoff | the project's sign-off: runs the benches at the locked corners and with mismatch, DRC, LVS and extraction of the drawn cells, and judges each figure against the specification |
 | Python 3.11 with numpy, scipy, control, pytest and matplotlib | tests, and later the model (installed by `make deps`) |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models and layout rules |
 
-Magic and Netgen are needed once the core is drawn. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run ends `SIGNOFF OPEN` while items stand in `signoff/pending`, and that is not a sign-off.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run of `signoff/viel.toml` ends `SIGNOFF OPEN` while items stand in `signoff/pending`, and that is not a sign-off.
