@@ -1,0 +1,1 @@
+# VIEL model
