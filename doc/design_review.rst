@@ -49,10 +49,12 @@ clone of commit aa76896 on 2026-12-24, unless the entry says otherwise.
      - risks phase_margin, model_agreement
      - Source-side half seven times longer than the drain-side half (3.5
        and 0.5 um) instead of three, which also raises the split node's
-       conductance for the local loop (see the notes). The model with the
-       tail node is not built yet and stands in the pending list.
+       conductance for the local loop (see the notes). The model carries
+       the tail node and fits the fraction k per corner (see the note on
+       the model).
      - loop at every corner: 69.5 degrees at tt (50 uA), 63.9 degrees worst.
-       model_agreement pending.
+       model bench: k from 0.943 to 0.958, rejection at 1 MHz within
+       0.25 dB of the extracted core at every corner, 50 uA and 10 mA.
    * - R5
      - Clamp window under 2x in W/L when tested 100 mV above the
        operating point.
@@ -88,7 +90,9 @@ clone of commit aa76896 on 2026-12-24, unless the entry says otherwise.
      - breaks output_noise (stretch)
      - 50 uA divider, 40 uA first stage, the reference source noiseless in
        VIEL's own figure.
-     - The model and its noise figure are not built yet (pending).
+     - model bench (stretch row output_noise): 40.9 to 59.0 uV over the four
+       corners at 50 uA and 10 mA, within 0.9 uV of the noise bench on the
+       extracted core.
    * - R9
      - Rejection margin at 50 uA and 1 mA not budgeted.
      - risks psrr_1mhz margin

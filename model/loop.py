@@ -250,9 +250,10 @@ def margins(frequency, loop):
 def pole_zero(p):
     """Closed-form estimates of the split-length loop, in Hz, at low frequency.
 
-    These are the thesis's forms with the tail fraction k: the dominant pole 1/(k gm2 R1 R2 Cc),
-    the gate pole k gm2 Cc/(C1 (C2 + Cc)) and the gain-bandwidth gm1/(k Cc), with
-    gm1 = gmd + k gmy. The left-half-plane zero is gY/Cc when the whole pair current enters the
+    These are the forms of section 7.3.5 of "Development of an Area Optimized, EMC Robust Power
+    Management for Automotive Impedance Monitoring" with the tail fraction k: the dominant pole
+    1/(k gm2 R1 R2 Cc), the gate pole k gm2 Cc/(C1 (C2 + Cc)) and the gain-bandwidth gm1/(k Cc),
+    with gm1 = gmd + k gmy. The left-half-plane zero is gY/Cc when the whole pair current enters the
     first-stage output directly (gmy = 0). The share gmy that enters at the split node feeds the
     gate through Cc as well and lifts the zero to gY gm1/(gmd Cc).
     """
