@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/viel.toml
 
-.PHONY: all deps sim test layout layout-png signoff crossings clean
+.PHONY: all deps sim test layout layout-png datasheet-plots signoff crossings clean
 
 all: test
 
@@ -32,6 +32,10 @@ layout:
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py
+
+# datasheet curves at tt, from signoff's decks rerun with their waveforms written
+datasheet-plots: layout
+	$(PYTHON) scripts/datasheet_plots.py
 
 # full sign-off of every configuration
 signoff: layout

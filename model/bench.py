@@ -271,6 +271,10 @@ def main():
     log("predictions")
     model = predict(parameters, light, blocks, light_blocks, netlist, header)
 
+    # rejection curve for the datasheet
+    curve = np.logspace(3, 8, 251)
+    np.savetxt(folder / "rejection_model.txt", np.column_stack([curve, loop.rejection_db(parameters, curve)]))
+
     log("regulator on transistors")
     transistors = simulate_regulator(folder, header, netlist, root, load)
 
