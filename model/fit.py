@@ -114,8 +114,11 @@ def fit_pole_zero(frequency, response, band=WIDE):
     return values["g"] * scale, values["fz"] * 1e6, values["fp"] * 1e6
 
 
-def fit_branch(frequency, admittance, band=WIDE):
-    """G + sC + sCx/(1 + sRxCx) fitted to an admittance; returns R, C, Rx and Cx."""
+def fit_shunt(frequency, admittance, band, start, resistor_max, name):
+    """G + sC + sCx/(1 + sRxCx) fitted to an admittance; returns G, C, Rx and Cx.
+
+    start and resistor_max are in units of the low-frequency G and C, and of kohm.
+    """
     chosen = in_band(frequency, band)
     s = 2j * np.pi * np.asarray(frequency)[chosen]
     G_low = admittance[0].real
@@ -125,11 +128,18 @@ def fit_branch(frequency, admittance, band=WIDE):
         G, C, Rx, Cx = x[0] * G_low, x[1] * 1e-12, x[2] * 1e3, x[3] * 1e-12
         return G + s * C + s * Cx / (1 + s * Rx * Cx)
 
+    share_c, resistor, share_cx = start
     result = least_squares(lambda x: relative(model(x), admittance[chosen]),
-                           [1.0, 0.5 * C_low, 10.0, 0.5 * C_low],
-                           bounds=([0, 0, 0, 0], [100, 1e4, 1e5, 1e4]))
-    values = checked(result, ["G", "C", "Rx", "Cx"], "branch")
-    return 1 / (values["G"] * G_low), values["C"] * 1e-12, values["Rx"] * 1e3, values["Cx"] * 1e-12
+                           [1.0, share_c * C_low, resistor, share_cx * C_low],
+                           bounds=([0, 0, 0, 0], [100, 1e4, resistor_max, 1e4]))
+    values = checked(result, ["G", "C", "Rx", "Cx"], name)
+    return values["G"] * G_low, values["C"] * 1e-12, values["Rx"] * 1e3, values["Cx"] * 1e-12
+
+
+def fit_branch(frequency, admittance, band=WIDE):
+    """The first-stage output's admittance; returns R, C, Rx and Cx."""
+    G, C, Rx, Cx = fit_shunt(frequency, admittance, band, (0.5, 10.0, 0.5), 1e5, "branch")
+    return 1 / G, C, Rx, Cx
 
 
 def fit_tail(frequency, split_admittance, split_to_output, tail_share, f_mirror, band=BAND):
@@ -178,25 +188,8 @@ def fit_tail(frequency, split_admittance, split_to_output, tail_share, f_mirror,
 
 def fit_gate(frequency, admittance, band=WIDE):
     """G2 + sC2 + sCg/(1 + sRgCg) fitted to the gate's admittance; returns R2, C2, Rg, Cg."""
-    chosen = in_band(frequency, band)
-    s = 2j * np.pi * np.asarray(frequency)[chosen]
-    G_low = admittance[0].real
-    C_low = capacitance(frequency, admittance, (1e3, 1e4)) * 1e12
-
-    def model(x):
-        G2, C2, Rg, Cg = x[0] * G_low, x[1] * 1e-12, x[2] * 1e3, x[3] * 1e-12
-        return G2 + s * C2 + s * Cg / (1 + s * Rg * Cg)
-
-    result = least_squares(lambda x: relative(model(x), admittance[chosen]),
-                           [1.0, 0.1 * C_low, 1.0, 0.9 * C_low],
-                           bounds=([0, 0, 0, 0], [100, 1e4, 1e3, 1e4]))
-    values = checked(result, ["G2", "C2", "Rg", "Cg"], "gate")
-    return {
-        "R2": 1 / (values["G2"] * G_low),
-        "C2": values["C2"] * 1e-12,
-        "Rg": values["Rg"] * 1e3,
-        "Cg": values["Cg"] * 1e-12,
-    }
+    G2, C2, Rg, Cg = fit_shunt(frequency, admittance, band, (0.1, 1.0, 0.9), 1e3, "gate")
+    return {"R2": 1 / G2, "C2": C2, "Rg": Rg, "Cg": Cg}
 
 
 def fit_amplifier(frequency, runs):

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from analytic import two_pole_margin
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "bench"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -79,16 +81,6 @@ def run_bench(folder, bench, case, vdd=1.8, replace=(), cell="viel", kit=False):
 
 
 # analytic loop gain
-
-def two_pole_margin(gain, pole_first, pole_second):
-    """Crossover in Hz and phase margin in degrees of gain/((1+s/p1)(1+s/p2))."""
-    a = 1 / (pole_first * pole_second) ** 2
-    b = 1 / pole_first ** 2 + 1 / pole_second ** 2
-    c = 1 - gain ** 2
-    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    lag = math.atan(crossover / pole_first) + math.atan(crossover / pole_second)
-    return crossover, 180 - math.degrees(lag)
-
 
 def resonant_margins(gain, pole_first, pole_second, resonance, quality):
     """Falling unity crossings and their margins with a series resonance added."""

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import bench, fit, loop, noise, offset, step  # noqa: E402
 from model.spice import ModelError, compose_deck, figure, read_table, run_deck  # noqa: E402
+from analytic import two_pole_margin  # noqa: E402
 
 
 # parameter sets
@@ -45,16 +46,6 @@ def split_length(Cc=10e-12):
         gm2=1e-3, Cm=0.0, R2=1e9, C2=1e-15, Rg=0.0, Cg=0.0, C_in=0.0,
         gm=0.0, gds=1e-3, Cgs=0.0, Cgd=0.0, Cgb=0.0, Csg=0.0, Csd=0.0, Css=0.0,
         R_top=1e4, R_bot=1e4, Cff=0.0, Rff=1.0, C_top=0.0, C_tap=0.0, C_out=1e-12)
-
-
-def two_pole_margin(gain, pole_first, pole_second):
-    """Crossover in Hz and phase margin in degrees of gain/((1+s/p1)(1+s/p2))."""
-    a = 1 / (pole_first * pole_second) ** 2
-    b = 1 / pole_first ** 2 + 1 / pole_second ** 2
-    c = 1 - gain ** 2
-    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    lag = math.atan(crossover / pole_first) + math.atan(crossover / pole_second)
-    return crossover, 180 - math.degrees(lag)
 
 
 # loop

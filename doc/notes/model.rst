@@ -380,4 +380,9 @@ Planted fault
 
 The fault ``outcap_on_vin`` ties the output capacitor's bottom plate to VIN in
 ``cir/viel.spice``. The model takes the capacitor from its own cell, which is
-unchanged, while the regulator couples 200 pF from VIN onto VOUT. FAULT_RESULT
+unchanged, while the regulator couples 200 pF from VIN onto VOUT. In one run of
+``signoff run signoff/viel.toml --only faults`` the transistors' rejection at
+1 MHz fell to 2.8 to 7.0 dB at 50 uA, and the model's error there was 29.1 to
+31.7 dB at the four corners, so model_agreement fails. At 10 mA the pass
+device's gm holds VOUT against the capacitor, and the error is only 1.2 to
+1.8 dB.

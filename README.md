@@ -21,7 +21,7 @@ The lineage of this design used a charge pump above the input rail and a pre-reg
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/viel.toml` that `bash .ci/run` made in a fresh clone of commit dcc9d45 on 2026-12-24 (the whole CI run took 532 s on 8 cores). In that run the error amplifier, the clamp and the pass device are simulated from their Magic extraction (devices, junctions and wiring capacitance), and the bias generator, divider and output capacitor from their schematics with estimated wire loads between the blocks. "Extracted core" in the tables means this mix. The worst value is taken over the four locked corners and, for the output rows, over 30 fixed-seed mismatch samples at each corner. The full table is written to `build/signoff/viel/spec/table.md` by each run.
+Every figure below comes from the run of `signoff run signoff/viel.toml` that `bash .ci/run` made in a fresh clone of commit b2dad00 on 2026-12-24 (the whole CI run took 677 s on 8 cores). The transistor figures are the same as in the CI run of commit dcc9d45, which the notes cite. In that run the error amplifier, the clamp and the pass device are simulated from their Magic extraction (devices, junctions and wiring capacitance), and the bias generator, divider and output capacitor from their schematics with estimated wire loads between the blocks. "Extracted core" in the tables means this mix. The worst value is taken over the four locked corners and, for the output rows, over 30 fixed-seed mismatch samples at each corner. The full table is written to `build/signoff/viel/spec/table.md` by each run.
 
 | Row | Limit | tt | Worst (where) | Status |
 |---|---|---|---|---|
@@ -34,13 +34,13 @@ Every figure below comes from the run of `signoff run signoff/viel.toml` that `b
 | Quiescent current, both rails, no load | ≤ 150 uA | 127.6 uA | (typical only) | met, extracted core |
 | Start-up settling, both orders, 50 uA and 10 mA | ≤ 20 us | 3.79 us | 7.86 us (ss_cold, VIN first, 10 mA) | met, extracted core |
 | Rejection at 10 MHz (stretch) | ≥ 20 dB | 28.9 dB | 26.9 dB (ss_hot, 10 mA) | met, extracted core |
-| Output noise, 10 Hz to 10 MHz (stretch, model) | ≤ 60 uVrms | | | not built (model) |
+| Output noise, 10 Hz to 10 MHz (stretch, model) | ≤ 60 uVrms | 47.3 / 51.8 uV | 59.0 uV (ff_hot, 10 mA) | met, model from the extracted core |
 | Function at typical | ≤ 3 % | 0.095 % | | met, extracted core |
 | Function at every corner | ≤ 3 % | 0.095 % | 0.253 % (ff_hot) | met, extracted core |
 | Bias settling after a 10 us and a 1 ms VAUX ramp | ≤ 10 us | 0 us | 0.068 us (ss_cold, 10 us ramp) | met, extracted core |
 | Gate-source voltage during power-up | ≤ 1.8 V | 1.34 V | 1.39 V (ss_cold, VAUX first) | met, extracted core |
 | Clamp current in operation | ≤ 1 uA | 0.010 uA | 0.092 uA (ff_hot) | met, extracted core |
-| Model against transistors, rejection at 1 MHz | ≤ 3 dB | | | not built (model) |
+| Model against transistors, rejection at 1 MHz | ≤ 3 dB | 0.20 / 0.10 dB | 0.25 dB (ff_hot, 50 uA) | met, model against the extracted core |
 
 Project rows, from the same run:
 
@@ -68,7 +68,7 @@ The gain margin and the output noise at each corner, from the same run:
 | ss_hot | 19.4 / 19.9 dB | 14.3 / 14.0 dB | 49.0 uV | 56.3 uV |
 | ff_hot | 17.5 / 18.1 dB | 12.8 / 12.5 dB | 54.1 uV | 58.0 uV |
 
-The noise figure is VIEL's own. The `noise` bench makes the 10 kΩ reference source noiseless, because the reference's noise belongs to the host, and that noise reaches VOUT with a gain of two. The stretch row of the specification on output noise is the model's figure and stands with the model.
+The noise figure is VIEL's own. The `noise` bench makes the 10 kΩ reference source noiseless, because the reference's noise belongs to the host, and that noise reaches VOUT with a gain of two. The stretch row of the specification on output noise is the model's figure, from the `model` bench, which fits the Python model in `model/` from block simulations at the same corner and load and lies 0.1 to 0.9 uV above the noise bench.
 
 During power-up with VAUX first, VOUT follows VIN above 1.2 V before the loop takes over, because the gate waits at the clamp voltage above VOUT. The startup bench prints the peak (`vout_peak_v`). In the same run it is 1.40 V at tt and 1.41 V at worst (ss_hot, 50 uA). At the crossings it reached 1.415 V (ff with high passives). No row holds it, since the loads are 1.8 V devices.
 
@@ -82,9 +82,9 @@ Each drawn block also has a configuration of its own, which runs DRC (KLayout an
 
 Magic also extracts the coupling between metal 3 and metal 4 over the MIM plates in parallel with each MIM device (about 0.69 pF from the split node to the gate beside Cc's 16 pF). It may count part of the plate capacitance twice. That errs on the side of more load and was not corrected. The deep n-well's junction to the substrate is simulated as capacitance only (386 fF from VOUT to VSS with wiring). Neither the schematic nor the layout's LVS netlist holds it as a diode, and the power-down row keeps VOUT above −0.2 V so that it never conducts.
 
-The planted faults: Cc returned to the feedback-side split node, in both the schematic and the layout script, fails the phase-margin row (−81.5° at ff_hot); one unit of the common-centroid pair wired to the wrong input in the layout script fails LVS in the amplifier's configuration. Both were caught in the same run.
+The planted faults: Cc returned to the feedback-side split node, in both the schematic and the layout script, fails the phase-margin row (−81.5° at ff_hot); the output capacitor's bottom plate tied to VIN fails model_agreement (31.7 dB at ss_hot, 50 uA, four of eight cases outside); one unit of the common-centroid pair wired to the wrong input in the layout script fails LVS in the amplifier's configuration. All three were caught in the same run.
 
-What is still open, with its reason, is listed in `signoff/pending`, which CI prints. The crossings of the corners (fast devices with both rails low and at −40 °C, each process corner with the opposite passives) were run once outside CI by `make crossings`, and their figures are in `doc/design_review.rst`.
+`signoff/pending`, which CI prints, is empty: no row is open. The datasheet, with the model's comparison and the curves, is `doc/datasheet.md`. The crossings of the corners (fast devices with both rails low and at −40 °C, each process corner with the opposite passives) were run once outside CI by `make crossings`, and their figures are in `doc/design_review.rst`.
 
 ## Ports
 
@@ -109,7 +109,7 @@ make test    # installs the Python packages and runs the measurement tests
 
 `make layout` draws the error amplifier, clamp and pass device with Magic from `layout/viel_core.tcl` and writes their GDS under `build/layout/`. `make layout-png` redraws the layout plots in `doc/img/` from that GDS. `make signoff` runs the project's sign-off on every configuration in `signoff/`, and `bash .ci/run` is what CI runs. `make crossings` runs the corner crossings outside CI.
 
-The circuits are hand-written ngspice subcircuits in `cir/`, one block a file, and the testbenches are plain ngspice decks in `bench/`. `cir/viel.spice` holds `viel` and `viel_open`, the same regulator with its feedback net brought out as `fb_div` and `fb_amp` for the loop-gain bench. Notes on design failures met on the way are in `doc/notes/`, and the review of the plan and of the first cut is in `doc/design_review.rst`.
+The circuits are hand-written ngspice subcircuits in `cir/`, one block a file, and the testbenches are plain ngspice decks in `bench/`. `cir/viel.spice` holds `viel` and `viel_open`, the same regulator with its feedback net brought out as `fb_div` and `fb_amp` for the loop-gain bench. The Python model of the loop, rejection, noise and offset is in `model/`, with its equations in `doc/notes/model.rst`. Notes on design failures met on the way are in `doc/notes/`, and the review of the plan and of the first cut is in `doc/design_review.rst`. `make datasheet-plots` redraws the datasheet's curves.
 
 ## Layout
 
@@ -130,7 +130,11 @@ The split-length pair sits in common centroid (ABBA over BAAB, both halves of a 
 | Netgen | LVS |
 | KLayout | DRC with the kit's deck, and the layout plots (its Python module) |
 | signoff | the project's sign-off: runs the benches at the locked corners and with mismatch, DRC, LVS and extraction of the drawn cells, and judges each figure against the specification |
-| Python 3.11 with numpy, scipy, control, pytest and matplotlib | tests, and later the model (installed by `make deps`) |
+| Python 3.11 with numpy, scipy, control, pytest and matplotlib | tests, the model and the plots (installed by `make deps`) |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and layout rules |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run of `signoff/viel.toml` ends `SIGNOFF OPEN` while items stand in `signoff/pending`, and that is not a sign-off.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. A run that ends `SIGNOFF OPEN`, while items stand in `signoff/pending`, is not. In the CI run of commit b2dad00 all four configurations ended `SIGNOFF PASS`.
+
+## Release
+
+`signoff run signoff/viel.toml --release` was run once, in the clean clone of commit b2dad00 after its CI run, and its last line was `SIGNOFF PASS viel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It refused no item. At that commit `signoff/pending` still held the unwritten datasheet, a key that no check reads. The later commits add the datasheet and documents and change no circuit, bench or configuration.
