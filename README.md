@@ -137,4 +137,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. A run that 
 
 ## Release
 
-`signoff run signoff/viel.toml --release` was run once, in the clean clone of commit b2dad00 after its CI run, and its last line was `SIGNOFF PASS viel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It refused no item. At that commit `signoff/pending` still held the unwritten datasheet, a key that no check reads. The later commits add the datasheet and documents and change no circuit, bench or configuration.
+`signoff run signoff/viel.toml --release` was run once, in the clean clone of commit b2dad00 after its CI run, and its last line was `SIGNOFF PASS viel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. It refused no item. At that commit `signoff/pending` still held the unwritten datasheet, a key that no check reads. The later commits add the datasheet and documents, share one fit routine of the model and one test helper, and change no circuit, bench or configuration. The CI run of commit e0576c8 in a fresh clone (552 s) ended `SIGNOFF PASS` for all four configurations with the same figures, `signoff/pending` empty.
