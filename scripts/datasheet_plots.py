@@ -3,7 +3,6 @@
 # with the waveforms written out, since the sign-off tables hold figures only.
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -12,6 +11,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+from signoff_decks import rerun_copy
 
 CONFIG = "signoff/viel.toml"
 OUT = "build/datasheet"
@@ -45,21 +46,15 @@ def rerun(bench, case):
     folder = f"{OUT}/spec/{bench}/{case}"
     if not os.path.isfile(f"{folder}/run.sp"):
         sys.exit(f"datasheet_plots: no deck at {folder}")
-    copy = f"{folder}_waves"
-    shutil.rmtree(copy, ignore_errors=True)
-    shutil.copytree(folder, copy)
 
     vectors, plot = WAVES[bench]
-    with open(f"{copy}/run.sp") as handle:
-        deck = handle.read()
-    deck = re.sub(r"^save .*$", "save all", deck, count=1, flags=re.M)
-    writes = (f"setplot {plot}\n" if plot else "") + f"wrdata waves.txt {vectors}\n.endc"
-    deck = deck.replace("\n.endc", "\n" + writes, 1)
-    with open(f"{copy}/run.sp", "w") as handle:
-        handle.write(deck)
 
-    env = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(f"{OUT}/spice"))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=copy, capture_output=True, text=True, env=env)
+    def add_waves(deck):
+        deck = re.sub(r"^save .*$", "save all", deck, count=1, flags=re.M)
+        writes = (f"setplot {plot}\n" if plot else "") + f"wrdata waves.txt {vectors}\n.endc"
+        return deck.replace("\n.endc", "\n" + writes, 1)
+
+    copy, result = rerun_copy(folder, "waves", add_waves, f"{OUT}/spice")
     if result.returncode != 0 or not os.path.isfile(f"{copy}/waves.txt"):
         sys.exit(f"datasheet_plots: {bench}/{case} failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 

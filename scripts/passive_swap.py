@@ -3,9 +3,9 @@ import concurrent.futures
 import glob
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+from signoff_decks import rerun_copy
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)", re.M)
 KEPT = ("pm_deg", "gm_db", "psrr_1m_db", "psrr_10m_db", "dev_mv", "vout_min_v", "vout_max_v",
@@ -22,16 +22,7 @@ def swap_deck(deck, passives):
 
 def rerun(run, passives, init):
     folder = os.path.dirname(run)
-    copy = f"{folder}_passives_{passives}"
-    shutil.rmtree(copy, ignore_errors=True)
-    shutil.copytree(folder, copy)
-    with open(f"{copy}/run.sp") as handle:
-        deck = swap_deck(handle.read(), passives)
-    with open(f"{copy}/run.sp", "w") as handle:
-        handle.write(deck)
-    # the same ngspice settings as signoff's run (compatibility mode, and with it the extracted cells' scale)
-    env = dict(os.environ, SPICE_USERINIT_DIR=init)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=copy, capture_output=True, text=True, env=env)
+    _, result = rerun_copy(folder, f"passives_{passives}", lambda deck: swap_deck(deck, passives), init)
     figures = {name: value for name, value in FIGURE.findall(result.stdout) if name in KEPT}
     bench = os.path.basename(os.path.dirname(folder))
     return f"{bench}/{os.path.basename(folder)}", result.returncode, figures
