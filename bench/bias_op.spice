@@ -6,11 +6,11 @@ vpin rail vbias 0
 xdiode load load rail rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xmirror 0 load rail rail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=16 ad=2 as=2 pd=9 ps=9
 vmeas load ibn 0
-xbias vbias 0 ibn viel_bias
+xbias vbias 0 vbias 0 ibn pgate ngate viel_bias
 
 * Start from the zero-current state.
-.nodeset v(xbias.ngate)=0 v(xbias.cascode)=0 v(xbias.kick)=0 v(xbias.degen)=0 v(xbias.tap)=0
-.nodeset v(xbias.pgate)={vaux}
+.nodeset v(ngate)=0 v(xbias.cascode)=0 v(xbias.kick)=0 v(xbias.degen)=0 v(xbias.tap)=0
+.nodeset v(pgate)={vaux}
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ rload vout 0 24k
 cload vout 0 10p
 
 * bias with its amplifier and the rest of the regulator as load
-xbias vaux 0 ibn_bias viel_bias
+xbias vaux 0 vaux 0 ibn_bias pgate ngate viel_bias
 vmeas ibn ibn_bias 0
 xamp vaux 0 ibn vref fb gate viel_erramp
 xpass vin gate vout 0 viel_pass

@@ -46,10 +46,15 @@ rload vout 0 24k
 iload vout 0 pwl 0 0 {t_load_up} 0 {t_load_up + 1u} 9.95m
 + {t_load_down} 9.95m {t_load_down + 1u} 0
 cload vout 0 10p
-xdut vin vaux vref vout 0 viel
+xdut vin vaux vref vin vout 0 viel
 
 .control
 set num_threads=1
+
+* take the operating point from 60 us of transient with every source at its start value
+* The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
+* stops after 10 us, halfway up the ramp.
+optran 0 0 0 100n 60u 0
 save vout
 tran 10n $&t_stop 0 20n
 

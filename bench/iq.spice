@@ -12,10 +12,15 @@ rref vref_source vref 10k
 
 * no external load, downstream wiring only
 cload vout 0 10p
-xdut vin vaux vref vout 0 viel
+xdut vin vaux vref vin vout 0 viel
 
 .control
 set num_threads=1
+
+* take the operating point from 60 us of transient with every source at its start value
+* The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
+* stops after 10 us, halfway up the ramp.
+optran 0 0 0 100n 60u 0
 save vout vin#branch vaux#branch
 tran 10n 70u 0 20n
 

@@ -14,18 +14,29 @@ vaux vaux_source 0 {vaux}
 rvaux vaux_source vaux 1
 vref vref_source 0 0.6
 rref vref_source vref 10k
-iload vout 0 {iload}
+* load current, drawn only once VOUT is above 0.9 V, as a powered circuit draws it
+* An ideal sink from the first instant pulls VOUT below ground, where the off state's switches
+* conduct and hold the pass device off.
+iload loadset 0 {iload}
+rloadset loadset 0 1 noisy=0
+bload vout 0 i = -v(loadset) * min(1, max(0, (v(vout) - 0.3) / 0.6))
 cload vout 0 10p
-xdut vin vaux vref vout 0 viel
+xdut vin vaux vref vin vout 0 viel
 
 .control
 set num_threads=1
+
+* take the operating point from 60 us of transient with every source at its start value
+* The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
+* stops after 10 us, halfway up the ramp.
+optran 0 0 0 100n 60u 0
 save vout vin
 tran 5n 45u
 
 * deviation from the level just before each edge
 let dev_first = -1
 let dev_second = -1
+let before_first = 0
 meas tran before_first find v(vout) at=5u
 meas tran before_second find v(vout) at=25u
 let error_first = abs(v(vout) - before_first)
@@ -36,9 +47,10 @@ meas tran vin_low min v(vin)
 meas tran vin_high max v(vin)
 let dev = 1000*max(dev_first, dev_second)
 
-* a run that stopped early has not seen both edges settle
+* a run that stopped early has not seen both edges settle, and an output outside 3 % of
+* 1.2 V before the first edge is not regulating
 let run_end = time[length(time)-1]
-if dev_first < 0 | dev_second < 0 | run_end < 44.9u
+if dev_first < 0 | dev_second < 0 | run_end < 44.9u | before_first < 1.164 | before_first > 1.236
   let dev = 999
 end
 echo "dev_mv = $&dev"

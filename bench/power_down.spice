@@ -16,33 +16,43 @@ vref vref_source 0 pwl(0 0 10u 0.6 {t_aux_down} 0.6 {t_aux_down + 10u} 0)
 rref vref_source vref 10k
 rload vout 0 24k
 cload vout 0 10p
-xdut vin vaux vref vout 0 viel
+xdut vin vaux vref vin vout 0 viel
 
 .control
 set num_threads=1
+
+* take the operating point from 60 us of transient with every source at its start value
+* The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
+* stops after 10 us, halfway up the ramp.
+optran 0 0 0 100n 60u 0
 save vout vin xdut.xcore.gate
 tran 10n 150u 0 20n
 
 * worst gate-source voltage and output excursions once both rails were up
 let vgs_max = 999
 let vout_min = -999
-let vout_above_vin = 999
+let vout_vin_max = 999
+let gate_vout_min = -999
 let vout_up = -1
 let gate_source = v(xdut.xcore.gate) - v(vout)
 let above = v(vout) - v(vin)
 meas tran vout_up find v(vout) at=35u
 meas tran vgs_max max gate_source from=30u
 meas tran vout_min min v(vout) from=30u
-meas tran vout_above_vin max above from=30u
+meas tran vout_vin_max max above from=30u
+meas tran gate_vout_min min gate_source from=30u
 
 * a regulator that never came up, or a run that stopped before both rails were down, fails
 let run_end = time[length(time)-1]
 if vout_up < 1.164 | vout_up > 1.236 | run_end < 149.9u
   let vgs_max = 999
   let vout_min = -999
+  let vout_vin_max = 999
+  let gate_vout_min = -999
 end
 echo "vgs_max_v = $&vgs_max"
 echo "vout_min_v = $&vout_min"
-echo "vout_above_vin_v = $&vout_above_vin"
+echo "vout_vin_max_v = $&vout_vin_max"
+echo "gate_vout_min_v = $&gate_vout_min"
 .endc
 .end

@@ -10,12 +10,22 @@ vaux vaux_source 0 {vaux}
 rvaux vaux_source vaux 1
 vref vref_source 0 0.6
 rref vref_source vref 10k
-iload vout 0 {iload}
+* load current, drawn only once VOUT is above 0.9 V, as a powered circuit draws it
+* An ideal sink from the first instant pulls VOUT below ground, where the off state's switches
+* conduct and hold the pass device off.
+iload loadset 0 {iload}
+rloadset loadset 0 1 noisy=0
+bload vout 0 i = -v(loadset) * min(1, max(0, (v(vout) - 0.3) / 0.6))
 cload vout 0 10p
-xdut vin vaux vref vout 0 viel
+xdut vin vaux vref vin vout 0 viel
 
 .control
 set num_threads=1
+
+* take the operating point from 60 us of transient with every source at its start value
+* The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
+* stops after 10 us, halfway up the ramp.
+optran 0 0 0 100n 60u 0
 save vin vout
 ac dec 50 1k 100meg
 

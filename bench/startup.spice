@@ -24,11 +24,16 @@ rref vref_source vref 10k
 * resistive load, so nothing pulls the output below ground before start-up
 rload vout 0 {1.2/iload}
 cload vout 0 10p
-xdut vin vaux vref vout 0 viel
+xdut vin vaux vref vin vout 0 viel
 
 .control
 set num_threads=1
-save vout xdut.xcore.gate
+
+* take the operating point from 60 us of transient with every source at its start value
+* The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
+* stops after 10 us, halfway up the ramp.
+optran 0 0 0 100n 60u 0
+save vout vin xdut.xcore.gate
 tran 10n $&t_stop 0 20n
 
 * find the last time outside 2 % of the final value after the later ramp
@@ -44,10 +49,14 @@ let t_last_out = vecmax(time * outside * after)
 let settle = 999
 let vgs_max = 999
 let vout_peak = 999
+let gate_vout_min = -999
+let vout_vin_max = 999
 let t_end = vecmax(time)
 if t_end > t_stop - 10n & v_final > 1.164 & v_final < 1.236
   let vout_peak = vecmax(v(vout))
   let vgs_max = vecmax(v(xdut.xcore.gate) - v(vout))
+  let gate_vout_min = vecmin(v(xdut.xcore.gate) - v(vout))
+  let vout_vin_max = vecmax(v(vout) - v(vin))
   let settle = (t_last_out - t_later) * 1e6
   if settle < 0
     let settle = 0
@@ -57,5 +66,7 @@ echo "settle_us = $&settle"
 echo "vgs_max_v = $&vgs_max"
 echo "vout_peak_v = $&vout_peak"
 echo "vout_final_v = $&v_final"
+echo "gate_vout_min_v = $&gate_vout_min"
+echo "vout_vin_max_v = $&vout_vin_max"
 .endc
 .end

@@ -1,4 +1,4 @@
 * VIEL regulator
-.subckt viel vin vaux vref vout vss
-xcore vin vaux vref vout vss fb fb viel_core
+.subckt viel vin vaux vref en vout vss
+xcore vin vaux vref en vout vss fb fb viel_core
 .ends viel

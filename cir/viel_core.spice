@@ -1,9 +1,13 @@
 * VIEL core
-.subckt viel_core vin vaux vref vout vss fb_div fb_amp
-xbias vaux vss ibn viel_bias
-xamp vaux vss ibn vref fb_amp gate viel_erramp
+.subckt viel_core vin vaux vref en vout vss fb_div fb_amp
+xenable en vin vaux vss ok en_a en_ab run_b viel_enable
+xvinok vin vaux vss vref pgate en_a en_ab ok viel_vinok
+xbias vaux vss en_a en_ab ibn pgate ngate viel_bias
+xsoft vin vss vref refss ngate run_b viel_softstart
+xamp vaux vss ibn refss fb_amp gate viel_erramp
 xpass vin gate vout vss viel_pass
 xclamp gate vout vss viel_clamp
+xdischarge gate vout vss run_b viel_discharge
 xdivider vout fb_div vss viel_divider
 xoutcap vout vss viel_outcap
 .ends viel_core

@@ -6,7 +6,7 @@ set lef build/layout/viel.lef
 # read the core with its blocks
 puts "viel: reading the core"
 gds read build/layout/viel_core.gds
-set core [draw::outline viel_core {vin vaux vref vout vss fb_div fb_amp}]
+set core [draw::outline viel_core {vin vaux vref en vout vss fb_div fb_amp}]
 load viel
 select top cell
 select clear
@@ -20,7 +20,7 @@ draw::rect m2 [expr {min($divider_x, $amp_x) - 0.25}] 0 [expr {max($divider_x, $
 
 # label the pins where the core has them
 set ports {}
-foreach {name layer} {vin m5 vaux m4 vref m3 vout m5 vss m5} {
+foreach {name layer} {vin m5 vaux m4 vref m3 en m1 vout m5 vss m5} {
     lappend ports [list $name $layer {*}[dict get $core $name]]
 }
 draw::ports $ports

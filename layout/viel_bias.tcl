@@ -36,6 +36,8 @@ set weak_w 0.42
 set weak_l 20
 set kick_switch_w 1
 set kick_switch_l 1
+set hold_w 0.42
+set hold_l 0.5
 
 # Draw the 170 um resistor as one snake of sixteen fingers. Magic extracts the
 # snake 10.08 um short of sixteen finger lengths, so each finger is 11.255 um
@@ -93,6 +95,12 @@ set cell(upper) [draw::device $pfet w $mirror_finger_w l $mirror_l nf 8 topc 1 b
 set cell(lower) [draw::device $pfet w $mirror_finger_w l $mirror_l nf 8 topc 0 botc 1 guard 0]
 set cell(stack) [draw::device $pfet w $weak_w l $weak_l nf 3 topc 0 botc 1 guard 0]
 
+# The off-state devices come in pairs that share a gate and a source strip:
+# xm13 and xm16 on en_a, xm14 and xm15 on en_ab.
+set cell(hold) [draw::device $pfet w $hold_w l $hold_l nf 1 topc 1 botc 0 guard 0]
+set cell(hold_pair) [draw::device $pfet w $hold_w l $hold_l nf 2 topc 1 botc 0 guard 0]
+set cell(clear_pair) [draw::device $nfet w $hold_w l $hold_l nf 2 topc 1 botc 0 guard 0]
+
 # The generator's 0.35 um cell is given the schematic's width; Magic extracts the
 # width, which is none of the fixed ones, as the generic res_high_po.
 set cell(snake) [draw::device sky130_fd_pr__res_high_po_0p35 w $resistor_w wmax $resistor_w \
@@ -101,11 +109,11 @@ set cell(strip) [draw::device sky130_fd_pr__res_high_po_0p35 w $resistor_w wmax 
     l $resistor_dummy_l nx 1 guard 0]
 
 # measure channels and gate contacts, which one-sided contacts move off the cell centre
-foreach kind {unit cascode weak switch} {
+foreach kind {unit cascode weak switch clear_pair} {
     set channel($kind) [extent $cell($kind) mvnmos]
     set contact($kind) [extent $cell($kind) polycont]
 }
-foreach kind {upper lower stack} {
+foreach kind {upper lower stack hold hold_pair} {
     set channel($kind) [extent $cell($kind) mvpmos]
     set contact($kind) [extent $cell($kind) polycont]
 }
@@ -339,18 +347,86 @@ foreach nets [list $upper_row $lower_row] bottom [list $upper_bottom $lower_bott
     draw::via {1 2} $riser(pgate) $gate_y
 }
 
-# wire the stack: vaux strip to the ring, gates to cascode, kick strip to its riser
-lassign [draw::strips $weak_l 3] stack_vaux - - stack_kick
+# wire the stack: gates to cascode, kick strip on the left to its riser
+# Its pull0 strip on the right meets xm12 in the gap beside the stack.
+lassign [draw::strips $weak_l 3] stack_kick - - stack_pull
 set stack_gates [draw::gates $weak_l 3]
 set half_gate [expr {$weak_l / 2.0 - 0.02}]
-draw::vwire m1 [expr {$middle + $stack_vaux}] [expr {$stack_top - 0.1}] [expr {$well_ring_top - $ring / 2.0}] 0.23
 draw::hwire m1 [expr {$middle + [lindex $stack_gates 0] - $half_gate}] [expr {$middle + [lindex $stack_gates end] + $half_gate}] $stack_gate_y 0.23
 draw::via {1 2} $riser(cascode) $stack_gate_y
 set x [expr {$middle + $stack_kick}]
 draw::vwire m1 $x [expr {$stack_top - 0.1}] [expr {$kick_y + 0.13}] 0.23
 draw::via 1 $x $kick_y
-draw::hwire m2 [expr {$riser(kick) - 0.15}] [expr {$x + 0.15}] $kick_y 0.3
+draw::hwire m2 [expr {$x - 0.15}] [expr {$riser(kick) + 0.15}] $kick_y 0.3
 draw::via 2 $riser(kick) $kick_y
+
+# place the off-state PMOS in the gaps at both ends of the stack, level with it
+puts "viel_bias: drawing the off-state devices"
+set stack_half [expr {(3 * $weak_l + 4 * $strip) / 2.0}]
+set gap_width [expr {$inner_right - $middle - $stack_half}]
+set hold_y [expr {$stack_bottom + $hold_w / 2.0}]
+set pair_x [expr {$middle - $stack_half - $gap_width / 2.0}]
+set pull_x [expr {$middle + $stack_half + $gap_width / 2.0}]
+set pair_gate_y [place_device $cell(hold_pair) $channel(hold_pair) $contact(hold_pair) $pair_x $stack_bottom]
+set pull_gate_y [place_device $cell(hold) $channel(hold) $contact(hold) $pull_x $stack_bottom]
+
+# wire xm12: pull0 to the stack, vaux to the ring's right side
+lassign [draw::strips $hold_l 1] pull_left pull_right
+draw::hwire m1 [expr {$middle + $stack_pull - 0.115}] [expr {$pull_x + $pull_left + 0.115}] $hold_y 0.23
+draw::hwire m1 [expr {$pull_x + $pull_right - 0.115}] [expr {$inner_right + $ring / 2.0}] $hold_y 0.23
+
+# wire xm13 and xm16: vaux strip down to the dummy's gate tie, pgate round the
+# end of the upper row's ngate bus onto its pgate bus, ibn to its own riser
+lassign [draw::strips $hold_l 2] pair_pgate pair_vaux pair_ibn
+set x [expr {$pair_x + $pair_vaux}]
+draw::vwire m1 $x [expr {$upper_gate_y - 0.115}] [expr {$stack_bottom + 0.1}] 0.23
+set x [expr {$pair_x + $pair_pgate}]
+set jog_x [expr {$inner_left + 0.45}]
+set upper_pgate_y [expr {$upper_bottom + $mirror_finger_w / 2.0}]
+draw::via 1 $x $hold_y
+draw::hwire m2 [expr {$jog_x - 0.15}] [expr {$x + 0.13}] $hold_y 0.3
+draw::vwire m2 $jog_x $upper_pgate_y $hold_y 0.3
+draw::hwire m2 [expr {$jog_x - 0.15}] [expr {$middle + [lindex $mirror_offsets 0] + 0.2}] $upper_pgate_y 0.3
+set x [expr {$pair_x + $pair_ibn}]
+set riser(ibn) [expr {$x + 0.5}]
+draw::via 1 $x $hold_y
+draw::hwire m2 [expr {$x - 0.13}] [expr {$riser(ibn) + 0.15}] $hold_y 0.3
+draw::via 2 $riser(ibn) $hold_y
+draw::via 2 $riser(ibn) $ibn_y
+set hold_gates [draw::gates $hold_l 2]
+draw::hwire m1 [expr {$pair_x + [lindex $hold_gates 0] - $hold_l / 2.0 + 0.02}] \
+    [expr {$pair_x + [lindex $hold_gates end] + $hold_l / 2.0 - 0.02}] $pair_gate_y 0.23
+
+# place xm14 and xm15 in the second row between the kick switch's risers and the resistor
+set clear_x [expr {($riser(ngate) + $snake_x - $dummy_offset - $resistor_w / 2.0) / 2.0}]
+set clear_bottom [expr {$second_bottom + 2.0}]
+set clear_gate_y [place_device $cell(clear_pair) $channel(clear_pair) $contact(clear_pair) $clear_x $clear_bottom]
+lassign [draw::strips $hold_l 2] clear_kick clear_vss clear_ngate
+draw::vwire m1 [expr {$clear_x + $clear_vss}] [expr {$row_ring_top - $ring / 2.0}] [expr {$clear_bottom + 0.1}] 0.23
+draw::hwire m1 [expr {$clear_x + [lindex $hold_gates 0] - $hold_l / 2.0 + 0.02}] \
+    [expr {$clear_x + [lindex $hold_gates end] + $hold_l / 2.0 - 0.02}] $clear_gate_y 0.23
+
+# run kick and ngate left to their risers, ngate from below its strip
+set x [expr {$clear_x + $clear_kick}]
+set y [expr {$clear_bottom + $hold_w / 2.0}]
+draw::via 1 $x $y
+draw::hwire m2 [expr {$riser(kick) - 0.15}] [expr {$x + 0.13}] $y 0.3
+draw::via 2 $riser(kick) $y
+set x [expr {$clear_x + $clear_ngate}]
+set y [expr {$clear_bottom - 0.6}]
+draw::vwire m1 $x [expr {$y - 0.13}] [expr {$clear_bottom + 0.1}] 0.23
+draw::via 1 $x $y
+draw::hwire m2 [expr {$riser(ngate) - 0.15}] [expr {$x + 0.13}] $y 0.3
+draw::via 2 $riser(ngate) $y
+
+# run en_ab from xm12 down its own riser, across under the n-well and down to xm14 and xm15
+set en_ab_y [expr {($second_ring_top + $well_bottom) / 2.0}]
+set riser(en_ab) $pull_x
+draw::via {1 2} $pull_x $pull_gate_y
+draw::via 2 $pull_x $en_ab_y
+draw::hwire m2 [expr {$clear_x - 0.15}] [expr {$pull_x + 0.15}] $en_ab_y 0.3
+draw::vwire m2 $clear_x [expr {$clear_gate_y - 0.18}] $en_ab_y 0.3
+draw::via 1 $clear_x $clear_gate_y
 
 # draw the risers
 set riser_span(tap) [list $bus(tap) $second_tap_y]
@@ -359,6 +435,13 @@ set riser_span(pgate) [list $bus(pgate) $upper_gate_y]
 set riser_span(kick) [list $bus(kick) $kick_y]
 set riser_span(ngate) [list $row_gate_y [expr {$upper_bottom + $mirror_finger_w / 2.0 + 0.6}]]
 set riser_span(cascode) [list $weak_gate_y $stack_gate_y]
+set riser_span(ibn) [list $ibn_y $hold_y]
+set riser_span(en_ab) [list $en_ab_y $pull_gate_y]
+
+# extend pgate and ngate to the top edge
+set port_y [expr {$well_top - 0.6}]
+lset riser_span(pgate) 1 $port_y
+lset riser_span(ngate) 1 $port_y
 foreach net [array names riser_span] {
     lassign $riser_span($net) low high
     draw::vwire m3 $riser($net) [expr {$low - 0.2}] [expr {$high + 0.2}] 0.5
@@ -371,11 +454,25 @@ draw::vwire m2 $port_x 0 [expr {$ring_bottom + $ring / 2.0 + 0.2}] 0.3
 draw::via 1 $port_x [expr {$well_ring_top - $ring / 2.0}]
 draw::vwire m2 $port_x [expr {$well_ring_top - $ring / 2.0 - 0.2}] $well_top 0.3
 
+# bring pgate, ngate, en_a and en_ab to the top edge on metal 2
+foreach net {pgate ngate} {
+    draw::via 2 $riser($net) $port_y
+    draw::vwire m2 $riser($net) [expr {$port_y - 0.18}] $well_top 0.3
+}
+draw::via 1 $pair_x $pair_gate_y
+draw::vwire m2 $pair_x [expr {$pair_gate_y - 0.18}] $well_top 0.3
+draw::vwire m2 $pull_x [expr {$pull_gate_y - 0.18}] $well_top 0.3
+
 # label the ports
+set top_y [expr {$well_top - 0.15}]
 draw::ports [list \
-    [list vaux m2 $port_x [expr {$well_top - 0.15}]] \
+    [list vaux m2 $port_x $top_y] \
     [list vss m2 $port_x 0.15] \
-    [list ibn m2 0.15 $ibn_y]]
+    [list en_a m2 $pair_x $top_y] \
+    [list en_ab m2 $pull_x $top_y] \
+    [list ibn m2 0.15 $ibn_y] \
+    [list pgate m2 $riser(pgate) $top_y] \
+    [list ngate m2 $riser(ngate) $top_y]]
 
 # write the GDS
 draw::write viel_bias $gds

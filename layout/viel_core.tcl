@@ -6,20 +6,24 @@ source layout/viel_draw.tcl
 set strap 10.0
 set gap 6.0
 set row_y [expr {$strap + 2.0}]
-set lane 3.0
+set lane 2.5
 set gds build/layout/viel_core.gds
 
 # read the drawn blocks
 puts "viel_core: reading the blocks"
-foreach cell {viel_bias viel_erramp viel_pass viel_clamp viel_divider viel_outcap} {
+foreach cell {viel_bias viel_erramp viel_pass viel_clamp viel_divider viel_outcap viel_enable viel_vinok viel_softstart viel_discharge} {
     gds read build/layout/$cell.gds
 }
-set bias [draw::outline viel_bias {vaux vss ibn}]
+set bias [draw::outline viel_bias {vaux vss en_a en_ab ibn pgate ngate}]
 set amp [draw::outline viel_erramp {vaux vss ibn inp inn out}]
 set pass [draw::outline viel_pass {vin gate vout vss}]
 set clamp [draw::outline viel_clamp {gate vout vss}]
 set divider [draw::outline viel_divider {vout fb vss}]
 set outcap [draw::outline viel_outcap {vout vss}]
+set enable [draw::outline viel_enable {en vin vaux vss ok en_a en_ab run_b}]
+set vinok [draw::outline viel_vinok {vin vaux vss vref pgate en_a en_ab ok}]
+set softstart [draw::outline viel_softstart {vin vss vref refss ngate run_b}]
+set discharge [draw::outline viel_discharge {gate vout vss run_b}]
 load viel_core
 select top cell
 select clear
@@ -61,8 +65,8 @@ set bias_x [expr {[dict get $divider_at right] + $gap}]
 set bias_at [place_block viel_bias $bias $bias_x $row_y]
 set column_right [dict get $bias_at right]
 
-# place the amplifier beside them, with five lanes between for the quiet nets
-set amp_x [expr {$column_right + 6 * $lane}]
+# place the amplifier beside them, with six lanes between for the quiet nets
+set amp_x [expr {$column_right + 18.0}]
 set amp_at [place_block viel_erramp $amp $amp_x $row_y]
 
 # place the pass device beside the amplifier's gate, flipped so that VIN lies at the bottom
@@ -155,16 +159,22 @@ draw::via_area 4 [expr {$x - 0.6}] [expr {$outcap_y + 0.4}] [expr {$x + 0.6}] [e
 
 # quiet lanes beside the amplifier: reference, feedback, bias line and VAUX
 puts "viel_core: wiring the quiet nets"
-set lane_ref [expr {$amp_x - 1.0 * $lane}]
-set lane_amp [expr {$amp_x - 2.0 * $lane}]
-set lane_div [expr {$amp_x - 3.0 * $lane}]
-set lane_aux [expr {$amp_x - 4.0 * $lane}]
-set lane_ibn [expr {$amp_x - 5.0 * $lane}]
+set lane_refss [expr {$amp_x - 1.0 * $lane}]
+set lane_ref [expr {$amp_x - 2.0 * $lane}]
+set lane_amp [expr {$amp_x - 3.0 * $lane}]
+set lane_div [expr {$amp_x - 4.0 * $lane}]
+set lane_aux [expr {$amp_x - 5.0 * $lane}]
+set lane_ibn [expr {$amp_x - 6.0 * $lane}]
+set lane_top [expr {$outcap_y - $gap}]
 
+# The amplifier's reference input comes from the soft start above, and VREF goes up to it.
 lassign [dict get $amp_at inp] x y
 set y [expr {$y - 4.0}]
-draw::hwire m3 [expr {$lane_ref - 0.25}] [expr {$x + 0.25}] $y 0.5
-draw::vwire m3 $lane_ref 0 [expr {$y + 0.25}] 0.5
+draw::hwire m3 [expr {$lane_refss - 0.25}] [expr {$x + 0.25}] $y 0.5
+draw::vwire m3 $lane_refss [expr {$y - 0.25}] [expr {$lane_top + 0.25}] 0.5
+stack 2 $lane_refss $lane_top
+draw::vwire m3 $lane_ref 0 [expr {$lane_top + 0.25}] 0.5
+stack 2 $lane_ref $lane_top
 set port(vref) [list m3 $lane_ref 0.15]
 
 lassign [dict get $amp_at inn] x y
@@ -204,12 +214,118 @@ stack {2 3} $lane_aux $amp_aux_y
 draw::hwire m2 [expr {$lane_aux - 0.2}] [expr {$amp_aux_x + 0.15}] $amp_aux_y 0.5
 set port(vaux) [list m4 0.15 $land]
 
+# modes: enable, VIN detector and soft start under the output capacitor, which leaves them metal 1
+# and metal 2; their nets run along a band of metal 1 tracks between its lower edge and the cells
+puts "viel_core: placing the modes"
+set track_pitch 1.0
+set track_y0 [expr {$outcap_y + 1.0}]
+set tracks {vss vin vaux en ok en_a en_ab run_b pgate ngate vref refss}
+set modes_y [expr {$track_y0 + [llength $tracks] * $track_pitch + 0.7}]
+set index 0
+foreach net $tracks {
+    set track($net) [expr {$track_y0 + $index * $track_pitch}]
+    set reach($net) {}
+    incr index
+}
+set enable_at [place_block viel_enable $enable 8.0 $modes_y]
+set vinok_at [place_block viel_vinok $vinok 90.0 $modes_y]
+set softstart_at [place_block viel_softstart $softstart 180.0 $modes_y]
+
+# drop a port of a cell above the band onto its track
+proc from_above {block net} {
+    global track reach
+    lassign [dict get $block $net] x y
+    draw::vwire m2 $x [expr {$track($net) - 0.25}] [expr {$y + 0.15}] 0.5
+    draw::via 1 $x $track($net)
+    lappend reach($net) $x
+}
+
+# raise a wire from below the band onto its track
+proc from_below {net x y} {
+    global track reach
+    draw::vwire m2 $x $y [expr {$track($net) + 0.25}] 0.5
+    draw::via 1 $x $track($net)
+    lappend reach($net) $x
+}
+
+foreach {block nets} [list $enable_at {en vin vaux vss ok en_a en_ab run_b} \
+        $vinok_at {vin vaux vss vref pgate en_a en_ab ok} $softstart_at {vin vss vref refss ngate run_b}] {
+    foreach net $nets {
+        from_above $block $net
+    }
+}
+
+# ground track: down to the left ground strap on metal 5, beside the capacitor plate's own tie
+set x 2.5
+set y [expr {$outcap_y - 8.8}]
+stack {1 2 3} $x $y
+draw::via 4 $x $y
+draw::rect m4 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+draw::vwire m1 $x [expr {$y - 0.25}] [expr {$track(vss) + 0.2}] 0.4
+lappend reach(vss) $x
+
+# EN enters at the left edge on its own track
+draw::hwire m1 0 0.5 $track(en) 0.4
+lappend reach(en) 0.25
+set port(en) [list m1 0.15 $track(en)]
+
+# VAUX: up from its metal 4 line to the enable cell's port
+lassign [dict get $enable_at vaux] x y
+stack {2 3} $x $land
+draw::vwire m2 $x [expr {$land - 0.25}] [expr {$track(vaux) - 0.25}] 0.5
+
+# bias generator's enables and gates, straight up from its top edge
+foreach net {en_a en_ab pgate ngate} {
+    lassign [dict get $bias_at $net] x y
+    from_below $net $x [expr {$y - 0.15}]
+}
+
+# VREF and the reference input, up from their lanes
+from_below vref $lane_ref [expr {$lane_top - 0.25}]
+from_below refss $lane_refss [expr {$lane_top - 0.25}]
+
+# VIN: metal 4 up the pass device's left edge from the input strap, clear of its output bus
+set vin_riser [expr {[dict get $pass_at left] + 2.0}]
+draw::via 4 $vin_riser [expr {$vin_y - 0.5}]
+draw::rect m4 [expr {$vin_riser - 0.9}] [expr {$vin_y - 1.4}] [expr {$vin_riser + 0.9}] [expr {$vin_y + 0.4}]
+draw::vwire m4 $vin_riser [expr {$vin_y - 1.0}] [expr {$lane_top + 0.3}] 0.8
+draw::via {2 3} $vin_riser $lane_top
+draw::rect m3 [expr {$vin_riser - 0.3}] [expr {$lane_top - 0.3}] [expr {$vin_riser + 0.3}] [expr {$lane_top + 0.3}]
+from_below vin $vin_riser [expr {$lane_top - 0.25}]
+
+# discharge beside the clamp: gate from the clamp's landing, VOUT from the output bus, ground
+# from the pass device's guard ring, run_b up to its track
+puts "viel_core: placing the discharge"
+set discharge_at [place_block viel_discharge $discharge [expr {[dict get $clamp_at right] + 5.0}] [dict get $clamp_at bottom]]
+lassign [dict get $discharge_at gate] x y
+set turn [expr {$x - 1.5}]
+draw::hwire m3 [expr {$clamp_gate_x}] [expr {$turn + 0.5}] $clamp_land 1.0
+draw::via 2 $turn $clamp_land
+draw::vwire m2 $turn [expr {$y - 0.25}] [expr {$clamp_land + 0.25}] 0.5
+draw::hwire m2 [expr {$turn - 0.25}] [expr {$x + 0.15}] $y 0.5
+lassign [dict get $discharge_at vout] x y
+draw::vwire m2 $x [expr {$vout_y + 1.0}] [expr {$y + 0.15}] 0.5
+lassign [dict get $discharge_at vss] x y
+set turn [expr {$x + 2.0}]
+draw::hwire m2 [expr {$x - 0.15}] $turn $y 0.3
+draw::rect m2 [expr {$turn - 0.25}] [expr {$y - 0.25}] [expr {$turn + 0.25}] [expr {$y + 0.25}]
+draw::via 1 $turn $y
+draw::vwire m1 $turn [expr {$ring_y - 0.15}] [expr {$y + 0.2}] 0.4
+lassign [dict get $discharge_at run_b] x y
+from_below run_b $x [expr {$y - 0.15}]
+
+# the tracks, each from its first to its last connection
+foreach net $tracks {
+    set xs [lsort -real $reach($net)]
+    draw::hwire m1 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $track($net) 0.4
+}
+
 # label the ports in the order of the schematic
 set port(vin) [list m5 [expr {$right_edge - 0.15}] 1.0]
 set port(vout) [list m5 [expr {$right_edge - 0.15}] [expr {($vout_y + $outcap_y) / 2.0}]]
 set port(vss) [list m5 [expr {$strap}] 0.15]
 set ports {}
-foreach name {vin vaux vref vout vss fb_div fb_amp} {
+foreach name {vin vaux vref en vout vss fb_div fb_amp} {
     lappend ports [list $name {*}$port($name)]
 }
 draw::ports $ports

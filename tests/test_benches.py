@@ -372,6 +372,10 @@ def test_startup_settling(tmp_path, aux_first):
     assert run["vout_final_v"] == pytest.approx(1.2, abs=1e-4)
     assert run["vout_peak_v"] == pytest.approx(1.2, abs=1e-4)
 
+    # the gate leads the lagging output by 0.7 V or more, and the output never passes VIN
+    assert run["gate_vout_min_v"] == pytest.approx(0.7, abs=2e-3)
+    assert run["vout_vin_max_v"] == pytest.approx(0.0, abs=2e-3)
+
 
 @pytest.mark.parametrize("case, final", [("startup_follow_vin", 1.8), ("startup_dead", 0.0)])
 def test_startup_wrong_level(tmp_path, case, final):
@@ -412,7 +416,11 @@ def test_power_down_orders(tmp_path, aux_first, above):
     run.assert_clean()
     assert run["vgs_max_v"] == pytest.approx(0.7, abs=5e-3)
     assert run["vout_min_v"] == pytest.approx(0.0, abs=5e-3)
-    assert run["vout_above_vin_v"] == pytest.approx(above, abs=5e-3)
+    assert run["vout_vin_max_v"] == pytest.approx(above, abs=5e-3)
+
+    # Whichever rail falls first, the target falls at 0.12 V/us and the lag trails it by up to
+    # 0.24 (1 - e^-5) V, which the 0.7 V lead of the gate loses.
+    assert run["gate_vout_min_v"] == pytest.approx(0.7 - 2 * 0.12 * (1 - math.exp(-10 / 2)), abs=5e-3)
 
 
 def test_power_down_never_up(tmp_path):
@@ -423,6 +431,94 @@ def test_power_down_never_up(tmp_path):
 
 def test_power_down_stopped_early(tmp_path):
     run = run_bench(tmp_path, "power_down", "power_down_runaway")
+    assert run.returncode != 0
+    assert run["vgs_max_v"] == 999
+    assert run["vout_min_v"] == -999
+
+
+# enable
+
+def test_enable_known_lag(tmp_path):
+    run = run_bench(tmp_path, "enable", "enable_lag")
+    run.assert_clean()
+
+    # EN crosses 0.9 V 50 ns into each 100 ns edge; the 2 us lag settles within 2 % in 2 ln 50 us
+    # and falls below 0.1 V in 2 ln 12 us
+    assert run["i_off_ua"] == pytest.approx(0.9, abs=2e-3)
+    assert run["settle_us"] == pytest.approx(2 * math.log(50) + 0.05, abs=0.03)
+    assert run["discharge_us"] == pytest.approx(2 * math.log(12) + 0.05, abs=0.03)
+    assert run["vout_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert run["gate_vout_min_v"] == pytest.approx(-0.1, abs=1e-3)
+
+    # the gate 0.1 V below VSS against VIN at 1.8 V is the widest thin-oxide voltage
+    assert run["thin_v_max"] == pytest.approx(1.9, abs=2e-3)
+
+
+def test_enable_dead_output(tmp_path):
+    run = run_bench(tmp_path, "enable", "enable_dead")
+    run.assert_clean()
+    assert run["i_off_ua"] == pytest.approx(0.9, abs=2e-3)
+    assert run["settle_us"] == 999
+    assert run["discharge_us"] == 999
+    assert run["vout_peak_v"] == 999
+    assert run["gate_vout_min_v"] == -999
+    assert run["thin_v_max"] == 999
+
+
+def test_enable_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "enable", "runaway_late")
+    assert run.returncode != 0
+    assert run["i_off_ua"] == 999
+    assert run["settle_us"] == 999
+
+
+# VIN-present detector
+
+def test_vinok_hysteresis(tmp_path):
+    run = run_bench(tmp_path, "vinok", "vinok_hysteresis")
+    run.assert_clean()
+
+    # run_b is sampled every 50 ns on a 10 mV/us ramp at most
+    assert run["rise_v"] == pytest.approx(1.40, abs=2e-3)
+    assert run["fall_v"] == pytest.approx(1.10, abs=2e-3)
+
+
+def test_vinok_never_on(tmp_path):
+    run = run_bench(tmp_path, "vinok", "vinok_never")
+    run.assert_clean()
+    assert run["rise_v"] == 999
+    assert run["fall_v"] == -999
+
+
+# brown-out
+
+@pytest.mark.parametrize("case, restarted", [("brownout_sag", 0), ("brownout_restart", 1)])
+def test_brownout(tmp_path, case, restarted):
+    run = run_bench(tmp_path, "brownout", case)
+    run.assert_clean()
+
+    # 50 mV a volt below 1.5 V: 10 mV at the 1.3 V floor
+    assert run["dev_mv"] == pytest.approx(10, abs=0.05)
+    assert run["restarted"] == restarted
+
+
+def test_brownout_dead_output(tmp_path):
+    run = run_bench(tmp_path, "brownout", "startup_dead")
+    assert run["dev_mv"] == 999
+    assert run["restarted"] == 1
+
+
+# EN toggling
+
+def test_en_toggle(tmp_path):
+    run = run_bench(tmp_path, "en_toggle", "en_toggle_lag")
+    run.assert_clean()
+    assert run["vgs_max_v"] == pytest.approx(0.6, abs=2e-3)
+    assert run["vout_min_v"] == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_en_toggle_stopped_early(tmp_path):
+    run = run_bench(tmp_path, "en_toggle", "runaway_late")
     assert run.returncode != 0
     assert run["vgs_max_v"] == 999
     assert run["vout_min_v"] == -999

@@ -6,7 +6,7 @@ vaux vaux_source 0 {vaux}
 rvaux vaux_source vaux 1
 vref vref_source 0 0.6
 rref vref_source vref 10k
-xbias vaux 0 ibn viel_bias
+xbias vaux 0 vaux 0 ibn pgate ngate viel_bias
 xamp vaux 0 ibn vref inn gate viel_erramp
 vgate gate 0 dc {gate_op} ac 0
 bservo servo 0 v = 0.6 + 1e5*i(vgate)
@@ -28,7 +28,7 @@ vaux_n vaux_source_n 0 {vaux}
 rvaux_n vaux_source_n vaux_n 1
 vref_n vref_source_n 0 0.6
 rref_n vref_source_n vref_n 10k noisy=0
-xbias_n vaux_n 0 ibn_n viel_bias
+xbias_n vaux_n 0 vaux_n 0 ibn_n pgate_n ngate_n viel_bias
 xamp_n vaux_n 0 ibn_n vref_n inn_n gate_n viel_erramp
 bservo_n servo_n 0 v = 0.6 + 100*(v(gate_n) - {gate_op})
 lservo_n servo_n inn_n 1meg

@@ -1,5 +1,5 @@
 * Bias sinking 5 uA from the mirror and drawing 3 uA of its own
-.subckt viel_bias vaux vss ibn
+.subckt viel_bias vaux vss en_a en_ab ibn pgate ngate
 isupply vaux vss 3u
 isink ibn vss 5u
 

@@ -1,5 +1,5 @@
 * Output of 1.2 V with a bias line 0.9 V below VAUX
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 vout vout vss 1.2
 xcore vaux vss viel_line
 .ends viel

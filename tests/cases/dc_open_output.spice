@@ -1,5 +1,5 @@
 * Output pin left open
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 vcore core vss 1.2
 rout core open 2
 .ends viel

@@ -1,5 +1,5 @@
 * Output peaking at 1.2 V at 5 mA, 25 mV lower at 10 mA
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 
 * load current through the sense source, 1 V per mA
 vsense core vout 0

@@ -1,5 +1,5 @@
 * Output of 1.19 V plus 2 ohm times the load, rising with load
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 
 * load current through the sense source
 vbase base vss 1.19

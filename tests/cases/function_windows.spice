@@ -1,5 +1,5 @@
 * Output errors inside and outside the settled windows
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 
 * 100 mV from 40 to 48 us and 300 mV at 60 us, both outside the windows;
 * 12 mV from 100 to 101 us, inside the window after the first line step

@@ -1,5 +1,5 @@
 * Rail currents of 30 uA and 10 uA through resistors, 2 mV ripple at 1 MHz
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 .param pi=3.141592653589793
 
 * 1.8 V across 60k and 3.3 V across 330k

@@ -1,5 +1,5 @@
 * Output moving 50 mV/V with the line, 8 mV more on the rise and 25 mV on the fall
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 .param step_rise=8m step_fall=25m
 
 * Peak of a 1 us high-pass after the 200 mV step in 2 us

@@ -1,5 +1,5 @@
 * Output moving 50 mV/V with the line, 20 mV more on the rise and 6 mV on the fall
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 .param step_rise=20m step_fall=6m
 
 * Peak of a 1 us high-pass after the 200 mV step in 2 us

@@ -1,5 +1,5 @@
 * Output behind 1 ohm with a dip of 12 mV on the load rise and 45 mV on the fall
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 .param dip_rise=12m dip_fall=45m
 
 * Peak of a 1 us high-pass after the 9.95 mA step in 1 us, at 1 V per mA

@@ -1,5 +1,5 @@
 * Loop whose gain rises above unity again with less than 180 degrees of lag
-.subckt viel_core vin vaux vref vout vss fb_div fb_amp
+.subckt viel_core vin vaux vref en vout vss fb_div fb_amp
 .param gain=1000 pole_first=1k pole_second=200meg
 .param centre=8meg quality=5 boost=14 cband=1n
 .param pi=3.141592653589793

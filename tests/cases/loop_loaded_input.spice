@@ -1,5 +1,5 @@
 * Two-pole loop whose amplifier input loads the tap at high frequency
-.subckt viel_core vin vaux vref vout vss fb_div fb_amp
+.subckt viel_core vin vaux vref en vout vss fb_div fb_amp
 .param gain=1000 pole_first=1k pole_second=1meg
 .param source=10k input=1p
 .param pi=3.141592653589793

@@ -1,5 +1,5 @@
 * Two-pole loop, phase margin near 52 degrees
-.subckt viel_core vin vaux vref vout vss fb_div fb_amp
+.subckt viel_core vin vaux vref en vout vss fb_div fb_amp
 .param gain=1000 pole_first=1k pole_second=1meg
 .param pi=3.141592653589793
 

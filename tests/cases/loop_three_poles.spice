@@ -1,5 +1,5 @@
 * Three-pole loop with a known gain margin
-.subckt viel_core vin vaux vref vout vss fb_div fb_amp
+.subckt viel_core vin vaux vref en vout vss fb_div fb_amp
 .param gain=1000 pole_first=1k pole_second=2meg pole_third=8meg
 .param pi=3.141592653589793
 

@@ -1,5 +1,5 @@
 * Loop with a resonance that crosses unity twice
-.subckt viel_core vin vaux vref vout vss fb_div fb_amp
+.subckt viel_core vin vaux vref en vout vss fb_div fb_amp
 .param gain=1000 pole_first=1k pole_second=10meg
 .param resonance=4meg quality=5 cresonance=1n
 .param pi=3.141592653589793

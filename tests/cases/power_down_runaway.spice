@@ -1,5 +1,5 @@
 * Output settling with a 2 us lag, with an internal node running away at 60 us
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 xcore vin vaux vout vss standin_core
 .ends viel
 

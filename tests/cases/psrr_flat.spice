@@ -1,5 +1,5 @@
 * Input rail through a divider, 40 dB down at all frequencies
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 
 * divider by 100 from the input rail, buffered onto the output
 rtop vin tap 99k

@@ -1,5 +1,5 @@
 * Input rail onto the output at -40 dB, with a resonance at 40 MHz that lifts it to -14 dB
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 .param pi=3.141592653589793
 .param centre=40meg quality=5 rband=50
 .param lband={quality*rband/(2*pi*centre)}

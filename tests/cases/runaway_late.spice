@@ -1,5 +1,5 @@
 * Steady output with an internal node running away at 35 us
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 eout vout vss vref vss 2
 
 * Charge growing with its own square from 35 us, which reaches infinity in

@@ -1,5 +1,5 @@
 * Output following the input rail
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 xcore vin vaux vout vss standin_core
 .ends viel
 

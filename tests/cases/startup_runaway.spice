@@ -1,5 +1,5 @@
 * Output running away at 40 us
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 xcore vin vaux vout vss standin_core
 .ends viel
 

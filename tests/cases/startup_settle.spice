@@ -1,5 +1,5 @@
 * Output settling with a 2 us lag after the later rail
-.subckt viel vin vaux vref vout vss
+.subckt viel vin vaux vref en vout vss
 xcore vin vaux vout vss standin_core
 .ends viel
 
