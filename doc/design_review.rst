@@ -322,24 +322,33 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 The review of the enable, VIN-present start, current limit and discharge
-(step 5 of the plan) found five faults, B1 to B5, in cells that are not
-built yet. Each becomes a row or a bench figure when its cell is built,
-and until then the cell stands in ``signoff/pending``.
+(step 5 of the plan) found five faults, B1 to B5. The enable, the VIN
+detector, the soft start and the discharge are now built and drawn into the
+macro, and B1, B3, B4 and B5 are covered by rows of ``signoff/viel.toml`` on
+the whole extracted macro. The figures are from the CI run of commit
+3910afb. B2 belongs to the current limit, which is not built yet and stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 30 25 40
 
    * - #
      - Failing case
-     - Fix in the plan
-     - Test or run that will cover it
+     - Fix in the design
+     - Test or run that covers it
    * - B1
      - A hold that pulls the gate to VSS while VOUT decays forward-biases
        the clamp's junctions on the gate net in its p-well on VOUT.
-     - Off state ties the gate to VOUT, and the discharge takes both down.
-     - gate - VOUT and VOUT - VIN on EN fall, brown-out and both power-down
-       orders (not built: viel_enable, viel_discharge)
+     - Off state ties the gate to VOUT (``viel_discharge``), and the
+       discharge takes both down.
+     - gate_below_output_enable, gate_below_output_startup and
+       gate_below_output_power_down (least gate - VOUT -46 mV, ss_hot, on
+       EN fall); output_above_input_startup and
+       output_above_input_power_down (largest VOUT - VIN 33 mV); the
+       brown-out bench holds run high through the dip, so the hold is not
+       engaged there. The planted fault ``hold_to_vss`` returns the hold to
+       VSS and fails gate_below_output_enable (-0.855 V at ss_cold).
    * - B2
      - A limit threshold of N times the bias current spreads 2:1 over the
        corners against a 15 to 30 mA window.
@@ -350,23 +359,31 @@ and until then the cell stands in ``signoff/pending``.
    * - B3
      - Off current: the VIN detector's divider stays on, and holding ngate
        at VSS leaves the start-up kick fighting the pgate diode.
-     - Detector divider switched with EN, the start-up stack opened by a
-       series device, each part budgeted.
-     - off-current rows at tt and ff_hot (not built: viel_enable,
-       viel_vinok)
+     - Detector divider opened at its foot with EN; kick held at VSS and
+       the start-up stack opened by a series PMOS; pgate and, found in the
+       first cut, the amplifier's bias line held at VAUX.
+     - off_current (0.0038 uA at tt) and off_current_hot (0.268 uA at
+       ff_hot); budget by part in ``doc/notes/off_current.rst``
    * - B4
      - A VIN detector that trips at a threshold voltage moves 0.2 V over the
        corners and never releases at ss_cold.
-     - Divided VIN compared with VREF by a comparator on VAUX.
-     - run high at VIN = 1.62 V at ss_cold and ff_hot over 30 samples (not
-       built: viel_vinok)
+     - Divided VIN compared with VREF by a comparator on VAUX
+       (``viel_vinok``), hysteresis from a shorted part of the divider.
+     - vin_detect_rise over 30 samples at ss_cold and ff_hot (1.420 V worst
+       against 1.50 V), vin_detect_fall (1.100 to 1.102 V), brownout_ride
+       and brownout_no_restart
    * - B5
      - Thin-oxide devices driven by the run signal or on the pass gate see
        up to 3.6 V.
-     - Every such device is g5v0d10v5, thin ones only from an inverter on
-       VIN.
-     - the enable bench's largest thin-oxide |Vgs| and |Vgd| (not built:
-       viel_enable)
+     - Every such device is g5v0d10v5. The one thin device added, the soft
+       start's follower, is driven from VIN, so its gate-source voltage is
+       at most VIN less VREF, 1.38 V.
+     - thin_oxide on the enable bench, read on the pass device, which
+       bounds the clamp and the follower: 1.980 V at ff_hot and 1.8005 V at
+       tt against 1.8 V, from the pass device's gate-drain oxide with its
+       gate tied to VOUT at 0 V and VIN at the rail. Out of reach, three
+       attempts recorded (``doc/notes/thin_oxide_off_state.rst``,
+       ``doc/records``); en_toggle_gate (0.54 V worst)
 
 Crossings and power-down
 ------------------------

@@ -2,23 +2,6 @@
 
 source layout/viel_draw.tcl
 
-# measure the extent of a layer in a generated cell, in um
-proc extent {cell layer} {
-    load $cell
-    select top cell
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
-# place a device with its channel's bottom at a height, return the gate contact line
-proc place_device {cell channel contact x bottom} {
-    set y [expr {$bottom - [lindex $channel 1]}]
-    draw::place $cell $x $y
-    return [expr {$y + ([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
-}
-
 # contact an end of poly with metal 1
 proc resistor_contact {x y height} {
     draw::rect mcon [expr {$x - 0.3}] [expr {$y - $height / 2.0 + 0.25}] [expr {$x + 0.3}] [expr {$y + $height / 2.0 - 0.25}]
@@ -110,16 +93,16 @@ set cell(strip) [draw::device sky130_fd_pr__res_high_po_0p35 w $resistor_w wmax 
 
 # measure channels and gate contacts, which one-sided contacts move off the cell centre
 foreach kind {unit cascode weak switch clear_pair} {
-    set channel($kind) [extent $cell($kind) mvnmos]
-    set contact($kind) [extent $cell($kind) polycont]
+    set channel($kind) [draw::extent $cell($kind) mvnmos]
+    set contact($kind) [draw::extent $cell($kind) polycont]
 }
 foreach kind {upper lower stack hold hold_pair} {
-    set channel($kind) [extent $cell($kind) mvpmos]
-    set contact($kind) [extent $cell($kind) polycont]
+    set channel($kind) [draw::extent $cell($kind) mvpmos]
+    set contact($kind) [draw::extent $cell($kind) polycont]
 }
-set snake_box [extent $cell(snake) ppolyres]
-set snake_contacts [extent $cell(snake) xpolycontact]
-set strip_box [extent $cell(strip) xpolycontact]
+set snake_box [draw::extent $cell(snake) ppolyres]
+set snake_contacts [draw::extent $cell(snake) xpolycontact]
+set strip_box [draw::extent $cell(strip) xpolycontact]
 load viel_bias
 
 # outline of the block
@@ -163,7 +146,7 @@ set index 0
 foreach item $units {
     lassign $item name left right
     set x [expr {$first_x + $index * ($unit_width + $gap)}]
-    set gate_y [place_device $cell(unit) $channel(unit) $contact(unit) $x $row_bottom]
+    set gate_y [draw::place_device $cell(unit) $channel(unit) $contact(unit) $x $row_bottom]
     foreach offset $offsets net [list $left $right] {
         set strip_x [expr {$x + $offset}]
         switch $net {
@@ -203,7 +186,7 @@ draw::tap_ring $x_left $ring_bottom $x_right $row_ring_top $ring mvpsd mvpsc
 # place the cascode xm8 at the left of the second row, its four fingers on tap and ibn
 puts "viel_bias: drawing the cascode, the weak diode and the kick switch"
 set second_bottom [expr {$row_ring_top + $clearance}]
-set cascode_gate_y [place_device $cell(cascode) $channel(cascode) $contact(cascode) $cascode_x $second_bottom]
+set cascode_gate_y [draw::place_device $cell(cascode) $channel(cascode) $contact(cascode) $cascode_x $second_bottom]
 set ibn_y [expr {$second_bottom + 7.5}]
 set second_tap_y [expr {$second_bottom + 2.5}]
 set k 0
@@ -225,7 +208,7 @@ draw::via {1 2} $riser(cascode) $cascode_gate_y
 # Magic bridges thick-oxide marker gaps under 0.7 um, and its hierarchical GDS
 # then disagrees with the flat one along this long device, so it sits 0.3 um higher.
 set weak_bottom [expr {$second_bottom + 0.3}]
-set weak_gate_y [place_device $cell(weak) $channel(weak) $contact(weak) $weak_x $weak_bottom]
+set weak_gate_y [draw::place_device $cell(weak) $channel(weak) $contact(weak) $weak_x $weak_bottom]
 lassign [draw::strips $weak_l 1] weak_drain weak_source
 draw::vwire m1 [expr {$weak_x + $weak_drain}] [expr {$weak_bottom + $weak_w - 0.1}] [expr {$weak_gate_y + 0.115}] 0.23
 draw::hwire m1 [expr {$riser(cascode) - 0.18}] [expr {$weak_x + $weak_l / 2.0 - 0.02}] $weak_gate_y 0.23
@@ -233,7 +216,7 @@ draw::via {1 2} $riser(cascode) $weak_gate_y
 draw::vwire m1 [expr {$weak_x + $weak_source}] [expr {$row_ring_top - $ring / 2.0}] [expr {$weak_bottom + 0.1}] 0.23
 
 # place the kick switch xm11 from pgate to ngate, its gate on kick
-set switch_gate_y [place_device $cell(switch) $channel(switch) $contact(switch) $switch_x $second_bottom]
+set switch_gate_y [draw::place_device $cell(switch) $channel(switch) $contact(switch) $switch_x $second_bottom]
 lassign [draw::strips $kick_switch_l 1] switch_drain switch_source
 set stub_y [expr {$second_bottom + $kick_switch_w / 2.0}]
 foreach offset [list $switch_drain $switch_source] net {pgate ngate} {
@@ -297,11 +280,11 @@ set lower_bottom [expr {$well_inner + 1.07}]
 set lower_top [expr {$lower_bottom + $mirror_finger_w}]
 set vaux_bar_y [expr {$lower_top + 0.5}]
 set upper_bottom [expr {$vaux_bar_y + 0.5}]
-set lower_gate_y [place_device $cell(lower) $channel(lower) $contact(lower) $middle $lower_bottom]
-set upper_gate_y [place_device $cell(upper) $channel(upper) $contact(upper) $middle $upper_bottom]
+set lower_gate_y [draw::place_device $cell(lower) $channel(lower) $contact(lower) $middle $lower_bottom]
+set upper_gate_y [draw::place_device $cell(upper) $channel(upper) $contact(upper) $middle $upper_bottom]
 set stack_gate_y [expr {$upper_gate_y + 0.71}]
 set stack_bottom [expr {$stack_gate_y - ([lindex $contact(stack) 1] + [lindex $contact(stack) 3]) / 2.0 + [lindex $channel(stack) 1]}]
-place_device $cell(stack) $channel(stack) $contact(stack) $middle $stack_bottom
+draw::place_device $cell(stack) $channel(stack) $contact(stack) $middle $stack_bottom
 set stack_top [expr {$stack_bottom + $weak_w}]
 set kick_y [expr {$stack_top + 0.55}]
 set well_ring_top [expr {$kick_y + 0.65 + $ring}]
@@ -367,8 +350,8 @@ set gap_width [expr {$inner_right - $middle - $stack_half}]
 set hold_y [expr {$stack_bottom + $hold_w / 2.0}]
 set pair_x [expr {$middle - $stack_half - $gap_width / 2.0}]
 set pull_x [expr {$middle + $stack_half + $gap_width / 2.0}]
-set pair_gate_y [place_device $cell(hold_pair) $channel(hold_pair) $contact(hold_pair) $pair_x $stack_bottom]
-set pull_gate_y [place_device $cell(hold) $channel(hold) $contact(hold) $pull_x $stack_bottom]
+set pair_gate_y [draw::place_device $cell(hold_pair) $channel(hold_pair) $contact(hold_pair) $pair_x $stack_bottom]
+set pull_gate_y [draw::place_device $cell(hold) $channel(hold) $contact(hold) $pull_x $stack_bottom]
 
 # wire xm12: pull0 to the stack, vaux to the ring's right side
 lassign [draw::strips $hold_l 1] pull_left pull_right
@@ -400,7 +383,7 @@ draw::hwire m1 [expr {$pair_x + [lindex $hold_gates 0] - $hold_l / 2.0 + 0.02}] 
 # place xm14 and xm15 in the second row between the kick switch's risers and the resistor
 set clear_x [expr {($riser(ngate) + $snake_x - $dummy_offset - $resistor_w / 2.0) / 2.0}]
 set clear_bottom [expr {$second_bottom + 2.0}]
-set clear_gate_y [place_device $cell(clear_pair) $channel(clear_pair) $contact(clear_pair) $clear_x $clear_bottom]
+set clear_gate_y [draw::place_device $cell(clear_pair) $channel(clear_pair) $contact(clear_pair) $clear_x $clear_bottom]
 lassign [draw::strips $hold_l 2] clear_kick clear_vss clear_ngate
 draw::vwire m1 [expr {$clear_x + $clear_vss}] [expr {$row_ring_top - $ring / 2.0}] [expr {$clear_bottom + 0.1}] 0.23
 draw::hwire m1 [expr {$clear_x + [lindex $hold_gates 0] - $hold_l / 2.0 + 0.02}] \

@@ -58,6 +58,23 @@ proc draw::place {cell x y} {
     getcell $cell child 0 0 parent $x $y
 }
 
+# measure the extent of a layer in a generated cell, in um
+proc draw::extent {cell layer} {
+    load $cell
+    select top cell
+    select area $layer
+    set found [lmap value [select bbox] {magic::i2u $value}]
+    select clear
+    return $found
+}
+
+# place a device with its channel's bottom at a height, return the gate contact line
+proc draw::place_device {cell channel contact x bottom} {
+    set y [expr {$bottom - [lindex $channel 1]}]
+    draw::place $cell $x $y
+    return [expr {$y + ([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
+}
+
 # source-drain strip centres of a generated device, from its centre
 proc draw::strips {l nf} {
     set half [expr {($nf * $l + ($nf + 1) * 0.29) / 2.0}]

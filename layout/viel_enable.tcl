@@ -2,23 +2,6 @@
 
 source layout/viel_draw.tcl
 
-# measure the extent of a layer in a generated cell, in um
-proc extent {cell layer} {
-    load $cell
-    select top cell
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
-# place a device centred on x with its channel's bottom at a height, return the gate contact line
-proc place_device {cell channel contact x bottom} {
-    set y [expr {$bottom - [lindex $channel 1]}]
-    draw::place $cell $x $y
-    return [expr {$y + ([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
-}
-
 # paint a contacted tap strip
 proc tap_strip {x0 y0 x1 y1 diffusion contact} {
     draw::rect $diffusion $x0 $y0 $x1 $y1
@@ -130,15 +113,15 @@ foreach name [array names size] {
 
 # measure channels and gate contacts, which one-sided contacts move off the cell centre
 foreach name [array names size] {
-    set channel($name) [extent $cell($name) [expr {[string index $name end] eq "p" ? "mvpmos" : "mvnmos"}]]
-    set contact($name) [extent $cell($name) polycont]
+    set channel($name) [draw::extent $cell($name) [expr {[string index $name end] eq "p" ? "mvpmos" : "mvnmos"}]]
+    set contact($name) [draw::extent $cell($name) polycont]
 }
 
 # take the wells down past the generator's own, which cover the gate contacts
 set well_drop 0
 foreach name [array names size] {
     if {[string index $name end] eq "p"} {
-        set drop [expr {[lindex $channel($name) 1] - [lindex [extent $cell($name) nwell] 1]}]
+        set drop [expr {[lindex $channel($name) 1] - [lindex [draw::extent $cell($name) nwell] 1]}]
         set well_drop [expr {max($well_drop, $drop)}]
     }
 }
@@ -173,7 +156,7 @@ set ring_top [expr {$well_top + $well_clearance + $ring}]
 puts "viel_enable: drawing the pull-down pair"
 set pulldown_width [expr {2 * $pulldown_l + 3 * 0.29}]
 set pulldown_x [expr {$pulldown_left + $pulldown_width / 2.0}]
-set pulldown_gate_y [place_device $cell(pulldown) $channel(pulldown) $contact(pulldown) $pulldown_x $nmos_bottom]
+set pulldown_gate_y [draw::place_device $cell(pulldown) $channel(pulldown) $contact(pulldown) $pulldown_x $nmos_bottom]
 lassign [lmap offset [draw::strips $pulldown_l 2] {expr {$pulldown_x + $offset}}] en_x - pulldown_vss_x
 set pulldown_gates [lmap offset [draw::gates $pulldown_l 2] {expr {$pulldown_x + $offset}}]
 set half_gate [expr {$pulldown_l / 2.0 - 0.02}]
@@ -220,8 +203,8 @@ foreach column $columns gap $column_gap {
     # place the two devices
     set p_x [expr {$drain_x - $shift($pmos)}]
     set n_x [expr {$drain_x - $shift($nmos)}]
-    set p_gate_y [place_device $cell($pmos) $channel($pmos) $contact($pmos) $p_x $pmos_bottom]
-    set n_gate_y [place_device $cell($nmos) $channel($nmos) $contact($nmos) $n_x $nmos_bottom]
+    set p_gate_y [draw::place_device $cell($pmos) $channel($pmos) $contact($pmos) $p_x $pmos_bottom]
+    set n_gate_y [draw::place_device $cell($nmos) $channel($nmos) $contact($nmos) $n_x $nmos_bottom]
     set p_source [expr {$drain_x - 2 * $shift($pmos)}]
     set n_source [expr {$drain_x - 2 * $shift($nmos)}]
     set p_w [lindex $size($pmos) 0]

@@ -2,23 +2,6 @@
 
 source layout/viel_draw.tcl
 
-# measure the extent of a layer in a generated cell, in um
-proc extent {cell layer} {
-    load $cell
-    select top cell
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
-# place a device with its channel's bottom at a height, return the gate contact line
-proc place_device {cell channel contact x bottom} {
-    set y [expr {$bottom - [lindex $channel 1]}]
-    draw::place $cell $x $y
-    return [expr {$y + ([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
-}
-
 # sizes, as in cir/viel_softstart.spice
 set mirror_w 2
 set mirror_l 4
@@ -72,8 +55,8 @@ set cell(reference) [draw::device $pfet w $reference_w l $reference_l nf $refere
 
 # measure channels and gate contacts, which one-sided contacts move off the cell centre
 foreach {kind layer} {mirror mvpmos sink mvnmos reset mvnmos switch nmos ramp mvpmos reference mvpmos} {
-    set channel($kind) [extent $cell($kind) $layer]
-    set contact($kind) [extent $cell($kind) polycont]
+    set channel($kind) [draw::extent $cell($kind) $layer]
+    set contact($kind) [draw::extent $cell($kind) polycont]
 }
 load viel_softstart
 
@@ -121,7 +104,7 @@ puts "viel_softstart: drawing the mirror, the switches and the sink"
 set vin_well_bottom [expr {$inside_bottom + $well_gap}]
 set vin_ring_bottom [expr {$vin_well_bottom + $ring}]
 set mirror_bottom [expr {$vin_ring_bottom + $ring + $clearance}]
-set mirror_gate_y [place_device $cell(mirror) $channel(mirror) $contact(mirror) $mirror_x $mirror_bottom]
+set mirror_gate_y [draw::place_device $cell(mirror) $channel(mirror) $contact(mirror) $mirror_x $mirror_bottom]
 set vin_ring_top [expr {$mirror_gate_y + 0.115 + 0.7 + $ring}]
 set vin_well_top [expr {$vin_ring_top + $ring}]
 draw::rect nwell $vin_well_left $vin_well_bottom [expr {$vin_ring_right + $ring}] $vin_well_top
@@ -136,10 +119,10 @@ draw::vwire m1 [expr {$mirror_x + $mirror_vin}] [expr {$vin_ring_bottom + $ring 
 
 # place the switches and the sink on one bottom line
 set device_bottom [expr {$inside_bottom + 1.8}]
-set reset_gate_y [place_device $cell(reset) $channel(reset) $contact(reset) $ramp_reset_x $device_bottom]
-place_device $cell(reset) $channel(reset) $contact(reset) $reference_reset_x $device_bottom
-set switch_gate_y [place_device $cell(switch) $channel(switch) $contact(switch) $switch_x $device_bottom]
-set sink_gate_y [place_device $cell(sink) $channel(sink) $contact(sink) $sink_x $device_bottom]
+set reset_gate_y [draw::place_device $cell(reset) $channel(reset) $contact(reset) $ramp_reset_x $device_bottom]
+draw::place_device $cell(reset) $channel(reset) $contact(reset) $reference_reset_x $device_bottom
+set switch_gate_y [draw::place_device $cell(switch) $channel(switch) $contact(switch) $switch_x $device_bottom]
+set sink_gate_y [draw::place_device $cell(sink) $channel(sink) $contact(sink) $sink_x $device_bottom]
 set reset_middle [expr {$device_bottom + $reset_w / 2.0}]
 
 # tie the sources of both resets and the sink to the ring
@@ -191,8 +174,8 @@ puts "viel_softstart: drawing the capacitors"
 set cap_well_bottom [expr {$switch_gate_y + 0.115 + 1.6}]
 set cap_ring_bottom [expr {$cap_well_bottom + $ring}]
 set cap_bottom [expr {$cap_ring_bottom + $ring + $cap_clearance + [lindex $channel(ramp) 1] - [lindex $contact(ramp) 1]}]
-set cap_gate_y [place_device $cell(ramp) $channel(ramp) $contact(ramp) $ramp_x $cap_bottom]
-place_device $cell(reference) $channel(reference) $contact(reference) $reference_x $cap_bottom
+set cap_gate_y [draw::place_device $cell(ramp) $channel(ramp) $contact(ramp) $ramp_x $cap_bottom]
+draw::place_device $cell(reference) $channel(reference) $contact(reference) $reference_x $cap_bottom
 set cap_top [expr {$cap_bottom + max($ramp_w, $reference_w)}]
 set cap_ring_top [expr {$cap_top + $cap_clearance + $ring}]
 set cap_ring_right [expr {[lindex $reference_strips end] + $strip / 2.0 + $clearance + $ring}]

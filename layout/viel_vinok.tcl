@@ -2,16 +2,6 @@
 
 source layout/viel_draw.tcl
 
-# measure the extent of a layer in a generated cell, in um
-proc extent {cell layer} {
-    load $cell
-    select top cell
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    return $found
-}
-
 # join a terminal to its track with a metal 2 stub
 proc stub {x y track_y} {
     draw::via 1 $x $y
@@ -95,16 +85,16 @@ foreach name [concat $nmos $pmos] {
 
 # measure each device's outline, channel, poly and gate contact from its centre
 foreach name [concat $nmos $pmos] {
-    set channel($name) [extent $cell($name) [expr {$name in $nmos ? "mvnmos" : "mvpmos"}]]
-    set contact($name) [extent $cell($name) polycont]
-    set poly($name) [extent $cell($name) poly]
+    set channel($name) [draw::extent $cell($name) [expr {$name in $nmos ? "mvnmos" : "mvpmos"}]]
+    set contact($name) [draw::extent $cell($name) polycont]
+    set poly($name) [draw::extent $cell($name) poly]
     load $cell($name)
     select top cell
     set outline($name) [lmap value [box values] {magic::i2u $value}]
 }
-set head [extent $unit xpolycontact]
-set head_metal [extent $unit metal1]
-set body [extent $unit ppolyres]
+set head [draw::extent $unit xpolycontact]
+set head_metal [draw::extent $unit metal1]
+set body [draw::extent $unit ppolyres]
 load viel_vinok
 
 # find each device's reach and gate via from its left strip

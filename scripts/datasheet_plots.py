@@ -17,7 +17,7 @@ from signoff_decks import rerun_copy
 CONFIG = "signoff/viel.toml"
 OUT = "build/datasheet"
 IMAGES = "doc/img"
-BENCHES = ["psrr", "loop", "load_step", "line_step", "startup", "noise", "model"]
+BENCHES = ["psrr", "loop", "load_step", "line_step", "startup", "enable", "noise", "model"]
 
 # vectors written from each deck, and the plot they are taken from
 WAVES = {
@@ -26,6 +26,7 @@ WAVES = {
     "load_step": ("v(vout)", None),
     "line_step": ("v(vout) v(vin)", None),
     "startup": ("v(vout) v(xdut.xcore.gate) v(vin) v(vaux)", None),
+    "enable": ("v(en) v(vout) v(xdut.xcore.gate)", None),
     "noise": ("onoise_spectrum", "noise1"),
 }
 
@@ -154,6 +155,25 @@ def main():
     axes[0].set_ylabel("Voltage (V)")
     axes[1].legend(fontsize=8)
     save(fig, "startup")
+
+    # modes: an EN cycle with both rails up, and power-up with EN tied to VIN
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
+    time, en, vout, gate = rerun("enable", "tt_iload_10m")
+    axes[0].plot(time * 1e6, en, linewidth=1, label="EN")
+    axes[0].plot(time * 1e6, gate, linewidth=1, label="gate")
+    axes[0].plot(time * 1e6, vout, linewidth=1.5, label="VOUT")
+    axes[0].set_title("EN cycle, 10 mA, 200 pF, tt")
+    time, vout, gate, vin, vaux = rerun("startup", "tt_aux_first_1_iload_50u")
+    axes[1].plot(time * 1e6, vaux, linewidth=1, label="VAUX")
+    axes[1].plot(time * 1e6, vin, linewidth=1, label="VIN = EN")
+    axes[1].plot(time * 1e6, vout, linewidth=1.5, label="VOUT")
+    axes[1].set_title("Power-up, VAUX first, 50 uA, tt")
+    for axis in axes:
+        axis.set_xlabel("Time (us)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    axes[0].set_ylabel("Voltage (V)")
+    save(fig, "modes")
 
     # output noise density
     fig, axis = figure()

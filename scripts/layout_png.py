@@ -6,7 +6,8 @@ import sys
 
 import klayout.lay as lay
 
-CELLS = ["viel_erramp", "viel_clamp", "viel_pass", "viel_bias", "viel_divider", "viel_outcap", "viel"]
+CELLS = ["viel_erramp", "viel_clamp", "viel_pass", "viel_bias", "viel_divider", "viel_outcap",
+         "viel_enable", "viel_vinok", "viel_softstart", "viel_discharge", "viel"]
 SIDE = 800
 
 

@@ -5,10 +5,11 @@ Symptom
 -------
 
 The ``enable`` bench prints the largest gate-source or gate-drain voltage of
-the thin-oxide devices over an EN cycle (``thin_v_max``). On the schematic it
-reads
-1.800 V at tt and 1.980 V at ff_hot against the project row of 1.8 V. Both
-come from the pass device's gate-drain oxide while the regulator is off.
+the thin-oxide devices over an EN cycle (``thin_v_max``). In the CI run of
+commit 3910afb, on the whole extracted macro, it reads 1.8005 V at tt and
+1.980 V at ff_hot against the project row of 1.8 V (1.620 V at both slow
+corners). Both come from the pass device's gate-drain oxide while the
+regulator is off.
 
 Cause
 -----
@@ -26,7 +27,9 @@ the bench reads the figure on the pass device, which bounds both.
 What was tried
 --------------
 
-Each change was run on the schematic at ff_hot with the ``enable`` bench.
+The design was read from the CI run above; each change was run on the
+schematic of the same commit at ff_hot with the ``enable`` bench. The three
+records are in ``doc/records``, and the row lists them.
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +52,6 @@ Decision
 
 No off state keeps the pass device's gate within 1.8 V of a 1.98 V VIN while
 its gate-source voltage stays low enough to hold the off current. The design
-keeps the gate tied to VOUT. The row stays printed as unmet in
+keeps the gate tied to VOUT. The row stays printed as unmet and stands in
 ``signoff/pending`` with these three records, and every device added for the
 modes that the run signal drives or that sits on the gate is thick oxide.
