@@ -190,7 +190,7 @@ The split-length pair sits in common centroid (ABBA over BAAB, both halves of a 
 | Python 3.11 with numpy, scipy, control, pytest and matplotlib | tests, the model and the plots (installed by `make deps`) |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models and layout rules |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. A run that ends `SIGNOFF OPEN`, while items stand in `signoff/pending`, is not. In the CI run of commit 3910afb the eleven configurations of the drawn cells and the macro ended `SIGNOFF PASS`, and the regulator's configuration `signoff/viel.toml` ended `SIGNOFF OPEN`, with only the thin-oxide row open, which stands in `signoff/pending`. The regulator is therefore not signed off.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. A run that ends `SIGNOFF OPEN`, while items stand in `signoff/pending`, is not. In the CI run of commit 3910afb the eleven configurations of the drawn cells and the macro ended `SIGNOFF PASS`, and the regulator's configuration `signoff/viel.toml` ended `SIGNOFF OPEN`, with only the thin-oxide row open, which stands in `signoff/pending`. The regulator is therefore not signed off. The next commit, c1fc911, adds documents and plots, records the thin-oxide attempts for the row's `out_of_reach` and moves two drawing procedures into the shared file (every cell's GDS compared shape by shape and unchanged). `bash .ci/run` in a fresh clone of c1fc911 with an empty HOME (1,764 s on 8 cores) ended the same way, with the same worst, least and greatest value in every row of the regulator's configuration as the run that the tables cite.
 
 ## Release
 
