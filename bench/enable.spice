@@ -68,7 +68,6 @@ if t_end > 130u - 10n
 
   * gate less VOUT once EN falls
   let gate_vout = v(xdut.xcore.gate) - v(vout)
-  let gate_vout_min = -999
   meas tran gate_vout_min min gate_vout from=$&t_off to=130u
 
   * thin-oxide devices: the pass device's gate to VOUT and to VIN
