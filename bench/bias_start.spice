@@ -20,7 +20,9 @@ cload vout 0 10p
 xbias vaux 0 vaux 0 ibn_bias pgate ngate viel_bias
 vmeas ibn ibn_bias 0
 xamp vaux 0 ibn vref fb gate viel_erramp
-xpass vin gate vout 0 viel_pass
+* cascode gate where the cascode bias holds it: 0.2 V above the gate, at most 1.95 V
+bcgate cgate 0 v = min(v(gate) + 0.2, 1.95)
+xpass vin cgate drain gate vout 0 viel_pass
 xclamp gate vout 0 viel_clamp
 xdivider vout fb 0 viel_divider
 xoutcap vout 0 viel_outcap

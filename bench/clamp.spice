@@ -8,7 +8,9 @@ rsupply supply vin 0.5
 vhold vout 0 1.2
 vdrive gate 0 1.8
 vsense gate gate_clamp 0
-xpass vin gate vout 0 viel_pass
+* cascode gates where the cascode bias holds them: 0.2 V above the gate, at most 1.95 V
+bcgate cgate 0 v = min(v(gate) + 0.2, 1.95)
+xpass vin cgate drain gate vout 0 viel_pass
 xclamp gate_clamp vout 0 viel_clamp
 
 * power-up case: VAUX first, so input and output are still at 0 V
@@ -16,7 +18,8 @@ vhold_up vout_up 0 0
 vin_up vin_up 0 0
 ipullup 0 gate_up 60u
 vsense_up gate_up gate_clamp_up 0
-xpass_up vin_up gate_up vout_up 0 viel_pass
+bcgate_up cgate_up 0 v = min(v(gate_up) + 0.2, 1.95)
+xpass_up vin_up cgate_up drain_up gate_up vout_up 0 viel_pass
 xclamp_up gate_clamp_up vout_up 0 viel_clamp
 
 .control

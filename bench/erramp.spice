@@ -16,7 +16,9 @@ rref vref_source inp 10k
 
 * amplifier driving the pass device's gate, the pass device sourcing 10 mA into 1.2 V
 xdut vaux 0 ibn inp inn out viel_erramp
-xpass vin out vsource 0 viel_pass
+* cascode gate where the cascode bias holds it: 0.2 V above the gate, at most 1.95 V
+bcgate cgate 0 v = min(v(out) + 0.2, 1.95)
+xpass vin cgate drain out vsource 0 viel_pass
 vsource vsource 0 1.2
 
 * DC servo: the feedback input rises 1 V for every 10 mA above the target, through an inductor

@@ -8,7 +8,9 @@ vsupply supply 0 dc {vdd} ac 0
 rsupply supply vin 0.5
 vgate gate 0 dc 1.2 ac 0
 vhold vout 0 1.2
-xdut vin gate vout 0 viel_pass
+* cascode gate where the cascode bias holds it: 0.2 V above the gate, at most 1.95 V
+bcgate cgate 0 v = min(v(gate) + 0.2, 1.95)
+xdut vin cgate drain gate vout 0 viel_pass
 
 .control
 set num_threads=1
