@@ -29,7 +29,7 @@ set num_threads=1
 * The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
 * stops after 10 us, halfway up the ramp.
 optran 0 0 0 100n 60u 0
-save vout vin en i(vin) i(vaux) xdut.xcore.gate
+save vout vin en i(vin) i(vaux) xdut.xcore.gate xdut.xcore.cgate xdut.xcore.drain
 tran 20n 130u 0 50n
 
 * failing values unless the run reaches its end
@@ -70,13 +70,17 @@ if t_end > 130u - 10n
   let gate_vout = v(xdut.xcore.gate) - v(vout)
   meas tran gate_vout_min min gate_vout from=$&t_off to=130u
 
-  * thin-oxide devices: the pass device's gate to VOUT and to VIN
-  * The clamp's two diodes divide gate less VOUT between them, and the soft start's switch has
-  * its gate between VSS and VIN with its channel at 0 to 0.6 V, so neither can exceed what the
-  * pass device's gate-drain oxide sees once the gate is at VSS. Their nets lie inside their
+  * thin-oxide devices: the follower's and the cascode's gates to source and drain
+  * Both bodies sit on their own sources. The clamp's two diodes divide gate less VOUT between
+  * them, and the soft start's switch has its gate between VSS and VIN with its channel at 0 to
+  * 0.6 V, so neither can exceed what the follower's oxide sees. Their nets lie inside their
   * blocks, where the extracted macro names them differently from the schematic.
   let g = v(xdut.xcore.gate)
-  let thin_max = max(vecmax(abs(g - v(vout))), vecmax(abs(g - v(vin))))
+  let cg = v(xdut.xcore.cgate)
+  let d = v(xdut.xcore.drain)
+  let follower = max(vecmax(abs(g - v(vout))), vecmax(abs(g - d)))
+  let cascode = max(vecmax(abs(cg - d)), vecmax(abs(cg - v(vin))))
+  let thin_max = max(follower, cascode)
 
   * an output that never came within 3 % of 1.2 V did not start, so nothing after EN is judged
   if v_on < 1.164 | v_on > 1.236

@@ -25,7 +25,7 @@ set num_threads=1
 * The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
 * stops after 10 us, halfway up the ramp.
 optran 0 0 0 100n 60u 0
-save vout vin xdut.xcore.gate
+save vout vin xdut.xcore.gate xdut.xcore.cgate xdut.xcore.drain
 tran 10n 150u 0 20n
 
 * worst gate-source voltage and output excursions once both rails were up
@@ -42,6 +42,16 @@ meas tran vout_min min v(vout) from=30u
 meas tran vout_vin_max max above from=30u
 meas tran gate_vout_min min gate_source from=30u
 
+* thin-oxide devices: the follower's and the cascode's gates to source and drain, from 30 us on
+let thin_max = 999
+let late = time ge 30u
+let g = v(xdut.xcore.gate)
+let cg = v(xdut.xcore.cgate)
+let d = v(xdut.xcore.drain)
+let follower = max(vecmax(abs(g - v(vout)) * late), vecmax(abs(g - d) * late))
+let cascode = max(vecmax(abs(cg - d) * late), vecmax(abs(cg - v(vin)) * late))
+let thin_max = max(follower, cascode)
+
 * a regulator that never came up, or a run that stopped before both rails were down, fails
 let run_end = time[length(time)-1]
 if vout_up < 1.164 | vout_up > 1.236 | run_end < 149.9u
@@ -49,10 +59,12 @@ if vout_up < 1.164 | vout_up > 1.236 | run_end < 149.9u
   let vout_min = -999
   let vout_vin_max = 999
   let gate_vout_min = -999
+  let thin_max = 999
 end
 echo "vgs_max_v = $&vgs_max"
 echo "vout_min_v = $&vout_min"
 echo "vout_vin_max_v = $&vout_vin_max"
 echo "gate_vout_min_v = $&gate_vout_min"
+echo "thin_v_max = $&thin_max"
 .endc
 .end

@@ -33,7 +33,7 @@ set num_threads=1
 * The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
 * stops after 10 us, halfway up the ramp.
 optran 0 0 0 100n 60u 0
-save vout vin xdut.xcore.gate
+save vout vin xdut.xcore.gate xdut.xcore.cgate xdut.xcore.drain
 tran 10n $&t_stop 0 20n
 
 * find the last time outside 2 % of the final value after the later ramp
@@ -51,12 +51,22 @@ let vgs_max = 999
 let vout_peak = 999
 let gate_vout_min = -999
 let vout_vin_max = 999
+let thin_max = 999
 let t_end = vecmax(time)
 if t_end > t_stop - 10n & v_final > 1.164 & v_final < 1.236
   let vout_peak = vecmax(v(vout))
   let vgs_max = vecmax(v(xdut.xcore.gate) - v(vout))
   let gate_vout_min = vecmin(v(xdut.xcore.gate) - v(vout))
   let vout_vin_max = vecmax(v(vout) - v(vin))
+
+  * thin-oxide devices: the follower's and the cascode's gates to source and drain
+  let g = v(xdut.xcore.gate)
+  let cg = v(xdut.xcore.cgate)
+  let d = v(xdut.xcore.drain)
+  let follower = max(vecmax(abs(g - v(vout))), vecmax(abs(g - d)))
+  let cascode = max(vecmax(abs(cg - d)), vecmax(abs(cg - v(vin))))
+  let thin_max = max(follower, cascode)
+
   let settle = (t_last_out - t_later) * 1e6
   if settle < 0
     let settle = 0
@@ -68,5 +78,6 @@ echo "vout_peak_v = $&vout_peak"
 echo "vout_final_v = $&v_final"
 echo "gate_vout_min_v = $&gate_vout_min"
 echo "vout_vin_max_v = $&vout_vin_max"
+echo "thin_v_max = $&thin_max"
 .endc
 .end

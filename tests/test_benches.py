@@ -376,6 +376,10 @@ def test_startup_settling(tmp_path, aux_first):
     assert run["gate_vout_min_v"] == pytest.approx(0.7, abs=2e-3)
     assert run["vout_vin_max_v"] == pytest.approx(0.0, abs=2e-3)
 
+    # The cascode's gate at 0.6 VAUX meets VIN at 0 V with VAUX first (1.98 V) and VIN at 1.8 V
+    # before VAUX rises with VIN first; the follower's widest is its 0.94 V gate-source.
+    assert run["thin_v_max"] == pytest.approx(1.98 if aux_first else 1.8, abs=2e-3)
+
 
 @pytest.mark.parametrize("case, final", [("startup_follow_vin", 1.8), ("startup_dead", 0.0)])
 def test_startup_wrong_level(tmp_path, case, final):
@@ -384,6 +388,7 @@ def test_startup_wrong_level(tmp_path, case, final):
     assert run["settle_us"] == 999
     assert run["vgs_max_v"] == 999
     assert run["vout_peak_v"] == 999
+    assert run["thin_v_max"] == 999
     assert run["vout_final_v"] == pytest.approx(final, abs=1e-3)
 
 
@@ -392,6 +397,7 @@ def test_startup_without_gate(tmp_path):
     run = run_bench(tmp_path, "startup", "startup_no_core")
     assert "xdut.xcore.gate is not available" in run.log
     assert run["vgs_max_v"] == 999
+    assert run["thin_v_max"] == 999
     assert run["settle_us"] == pytest.approx(settle, abs=0.05)
 
 
@@ -422,11 +428,15 @@ def test_power_down_orders(tmp_path, aux_first, above):
     # 0.24 (1 - e^-5) V, which the 0.7 V lead of the gate loses.
     assert run["gate_vout_min_v"] == pytest.approx(0.7 - 2 * 0.12 * (1 - math.exp(-10 / 2)), abs=5e-3)
 
+    # the cascode's gate at 0.6 VAUX against VIN: 1.8 V once VAUX is down, 1.98 V once VIN is
+    assert run["thin_v_max"] == pytest.approx(1.8 if aux_first else 1.98, abs=5e-3)
+
 
 def test_power_down_never_up(tmp_path):
     run = run_bench(tmp_path, "power_down", "startup_dead")
     assert run["vgs_max_v"] == 999
     assert run["vout_min_v"] == -999
+    assert run["thin_v_max"] == 999
 
 
 def test_power_down_stopped_early(tmp_path):
@@ -450,8 +460,8 @@ def test_enable_known_lag(tmp_path):
     assert run["vout_peak_v"] == pytest.approx(1.2, abs=1e-3)
     assert run["gate_vout_min_v"] == pytest.approx(-0.1, abs=1e-3)
 
-    # the gate 0.1 V below VSS against VIN at 1.8 V is the widest thin-oxide voltage
-    assert run["thin_v_max"] == pytest.approx(1.9, abs=2e-3)
+    # the gate 0.1 V below VSS against the follower's drain at 1.5 V is the widest
+    assert run["thin_v_max"] == pytest.approx(1.6, abs=2e-3)
 
 
 def test_enable_dead_output(tmp_path):

@@ -18,4 +18,9 @@ ivaux vaux vss 0.2u
 * gate 0.5 V above the output while EN is high and 0.1 V below it once EN is low
 bgate gate vss v = v(vout) + (v(en) > 0.9 ? 0.5 : -0.1)
 
+* follower's drain 0.3 V below VIN in either state, cascode gate 0.2 V above the follower's
+* gate while EN is high and held at 1.2 V once it is low
+bdrain drain vss v = v(vin) - 0.3
+bcgate cgate vss v = v(en) > 0.9 ? v(gate) + 0.2 : 1.2
+
 .ends standin_core

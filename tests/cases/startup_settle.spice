@@ -15,4 +15,8 @@ eout vout vss lag vss 1
 
 * gate 0.7 V above the target, so its swing over the output is 0.7 V plus the lag
 bgate gate vss v = v(target) + 0.7
+
+* follower's drain 0.2 V above the output, cascode gate at 0.6 VAUX (1.98 V once VAUX is up)
+bdrain drain vss v = v(vout) + 0.2
+bcgate cgate vss v = 0.6*v(vaux)
 .ends standin_core
