@@ -5,7 +5,7 @@ xvinok vin vaux vss vref pgate en_a en_ab ok viel_vinok
 xbias vaux vss en_a en_ab ibn pgate ngate viel_bias
 xsoft vin vss vref refss ngate run_b viel_softstart
 xamp vaux vss ibn refss fb_amp gate viel_erramp
-xcbias vaux vin vss vref pgate en_a en_ab gate cgate viel_cbias
+xcbias vaux vin vss vref pgate ngate en_ab gate cgate viel_cbias
 xpass vin cgate drain gate vout vss viel_pass
 xclamp gate vout vss viel_clamp
 xdischarge gate vout vss run_b viel_discharge
