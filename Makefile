@@ -21,7 +21,7 @@ test: deps
 
 # layout, one script a cell, then the core and the macro with its LEF, all under build/layout
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := viel_erramp viel_clamp viel_pass viel_bias viel_divider viel_outcap viel_enable viel_vinok viel_softstart viel_discharge
+BLOCKS := viel_erramp viel_clamp viel_pass viel_bias viel_divider viel_outcap viel_enable viel_vinok viel_softstart viel_discharge viel_cbias
 LAYOUTS := $(BLOCKS) viel_core viel
 layout:
 	@mkdir -p build/layout

@@ -1,0 +1,431 @@
+# VIEL cascode bias layout
+
+source layout/viel_draw.tcl
+
+# paint a contacted tap strip, its contact along the longer side
+proc tap_strip {x0 y0 x1 y1 diffusion contact} {
+    draw::rect $diffusion $x0 $y0 $x1 $y1
+    draw::rect m1 $x0 $y0 $x1 $y1
+    if {$y1 - $y0 > $x1 - $x0} {
+        set mid [expr {($x0 + $x1) / 2.0}]
+        set local [list [expr {$mid - 0.085}] [expr {$y0 + 0.22}] [expr {$mid + 0.085}] [expr {$y1 - 0.22}]]
+        set cut [list [expr {$mid - 0.085}] [expr {$y0 + 0.3}] [expr {$mid + 0.085}] [expr {$y1 - 0.3}]]
+    } else {
+        set mid [expr {($y0 + $y1) / 2.0}]
+        set local [list [expr {$x0 + 0.22}] [expr {$mid - 0.085}] [expr {$x1 - 0.22}] [expr {$mid + 0.085}]]
+        set cut [list [expr {$x0 + 0.3}] [expr {$mid - 0.085}] [expr {$x1 - 0.3}] [expr {$mid + 0.085}]]
+    }
+    draw::rect li {*}$local
+    draw::rect $contact {*}$cut
+    draw::rect mcon {*}$cut
+}
+
+# contact an end of poly with metal 1
+proc resistor_contact {x y height} {
+    draw::rect mcon [expr {$x - 0.3}] [expr {$y - $height / 2.0 + 0.25}] [expr {$x + 0.3}] [expr {$y + $height / 2.0 - 0.25}]
+    draw::rect m1 [expr {$x - 0.36}] [expr {$y - $height / 2.0 + 0.19}] [expr {$x + 0.36}] [expr {$y + $height / 2.0 - 0.19}]
+}
+
+# tie a diode's drain strip up to its own gate bar
+proc diode_tie {strip_x gate_x half_gate top gate_y} {
+    draw::vwire m1 $strip_x [expr {$top - 0.1}] [expr {$gate_y + 0.115}] 0.23
+    set inner [expr {$gate_x + ($strip_x < $gate_x ? -1 : 1) * $half_gate}]
+    draw::hwire m1 [expr {min($strip_x, $inner) - 0.115}] [expr {max($strip_x, $inner) + 0.115}] $gate_y 0.23
+}
+
+# drop a metal 1 riser to the pin row and cross the bottom ring on metal 2
+proc pin_drop {x from} {
+    global pin_via_y
+    draw::vwire m1 $x [expr {$pin_via_y - 0.13}] $from 0.23
+    draw::via 1 $x $pin_via_y
+    draw::vwire m2 $x 0 [expr {$pin_via_y + 0.18}] 0.3
+}
+
+# sizes, as in cir/viel_cbias.spice
+set native_w 10
+set native_l 4
+set follower_l 0.9
+set unit_w 20
+set unit_l 4
+set lift_w 8
+set lift_l 8
+set clear_w 0.42
+set clear_l 0.5
+set hold_w 2
+set hold_diode_l 1
+set hold_switch_l 0.5
+
+# The 18 capacitors of 100 um x 20 um are drawn as three rows of 22 fingers, each
+# 27.275 um wide, which gives the same 1800 um of gate width at the same length.
+# Every p-diffusion must lie within 15 um of an n-tap (LU.3), so a row stays under
+# about 28 um and n-tap strips run between the rows.
+set cap_rows 3
+set cap_fingers 22
+set cap_w 27.275
+set cap_l 20
+
+# Draw the 440 um resistor as one snake of 24 fingers of 19 um, which Magic extracts
+# as 439.88 um. Keep the finger length on a 10 nm step: an odd 5 nm step draws the
+# bends differently and extracts about 3 um longer.
+set resistor_w 1
+set resistor_fingers 24
+set resistor_finger_l 19.0
+
+# drawing rules and output
+# The thick-oxide marker reaches 0.185 um past the taps, so the rings start that far in.
+set strip 0.29
+set ring 0.6
+set edge 0.185
+set clearance 0.9
+set well_gap 1.3
+set cap_tap_gap 0.45
+set gds build/layout/viel_cbias.gds
+
+load viel_cbias
+select top cell
+select clear
+
+# generate the device cells
+puts "viel_cbias: generating devices"
+set native sky130_fd_pr__nfet_05v0_nvt
+set nfet sky130_fd_pr__nfet_g5v0d10v5
+set pfet sky130_fd_pr__pfet_g5v0d10v5
+set cell(native) [draw::device $native w $native_w l $native_l nf 1 topc 1 botc 0 guard 0]
+set cell(follower) [draw::device $native w $native_w l $follower_l nf 1 topc 1 botc 0 guard 0]
+set cell(unit) [draw::device $nfet w $unit_w l $unit_l nf 1 topc 1 botc 0 guard 0]
+set cell(lift) [draw::device $pfet w $lift_w l $lift_l nf 1 topc 1 botc 0 guard 0]
+set cell(clear) [draw::device $nfet w $clear_w l $clear_l nf 1 topc 1 botc 0 guard 0]
+set cell(hold_diode) [draw::device $nfet w $hold_w l $hold_diode_l nf 1 topc 1 botc 0 guard 0]
+set cell(hold_switch) [draw::device $nfet w $hold_w l $hold_switch_l nf 1 topc 1 botc 0 guard 0]
+set cell(cap) [draw::device $pfet w $cap_w l $cap_l nf $cap_fingers topc 0 botc 1 guard 0]
+
+# The generator's 0.35 um cell is given the schematic's width; Magic extracts the
+# width, which is none of the fixed ones, as the generic res_high_po.
+set cell(snake) [draw::device sky130_fd_pr__res_high_po_0p35 w $resistor_w wmax $resistor_w \
+    l $resistor_finger_l nx $resistor_fingers snake 1 guard 0]
+
+# measure channels and gate contacts
+foreach kind {native follower} {
+    set channel($kind) [draw::extent $cell($kind) mvnnfet]
+    set contact($kind) [draw::extent $cell($kind) polycont]
+}
+foreach kind {unit clear hold_diode hold_switch} {
+    set channel($kind) [draw::extent $cell($kind) mvnmos]
+    set contact($kind) [draw::extent $cell($kind) polycont]
+}
+foreach kind {lift cap} {
+    set channel($kind) [draw::extent $cell($kind) mvpmos]
+    set contact($kind) [draw::extent $cell($kind) polycont]
+}
+set snake_box [draw::extent $cell(snake) ppolyres]
+set snake_contacts [draw::extent $cell(snake) xpolycontact]
+load viel_cbias
+
+# outline: the capacitor sets the width, the device row sits under it
+set cap_width [expr {$cap_fingers * $cap_l + ($cap_fingers + 1) * $strip}]
+set well_left 0
+set ring_left [expr {$well_left + 0.4}]
+set cap_x [expr {$ring_left + $ring + 0.4 + $cap_width / 2.0}]
+set ring_right [expr {$cap_x + $cap_width / 2.0 + 0.4 + $ring}]
+set well_right [expr {$ring_right + 0.4}]
+set inner_right [expr {$ring_right - $ring}]
+
+# rows of the device row, from its channel bottom
+set row_bottom [expr {$edge + $ring + $clearance}]
+set pin_via_y [expr {$row_bottom - 0.5}]
+set track(top) [expr {$row_bottom + 0.6}]
+set track(lift) [expr {$row_bottom + 1.4}]
+set track(vaux) [expr {$row_bottom + 3.0}]
+set track(cgate) [expr {$row_bottom + 3.8}]
+set track(copy) [expr {$row_bottom + 4.6}]
+set track(mid) [expr {$row_bottom + 5.4}]
+set lift_bar_y [expr {$row_bottom + $native_w + 1.2}]
+set track(gate) [expr {$row_bottom + $native_w + 2.0}]
+set track(en_ab) [expr {$row_bottom + $native_w + 2.8}]
+
+# place the devices from the right end, where the pass device's gate comes in
+# Columns run right to left: pins for cgate, gate and en_ab, the off-state pair,
+# the mirror units, the gate copy pair, the follower trio, the clear switch, the
+# resistor, the lift source and the floor device.
+puts "viel_cbias: placing the device row"
+set x [expr {$inner_right - $clearance - 0.3}]
+set column(cgate) $x
+set column(gate) [expr {$x - 1.0}]
+set column(en_ab) [expr {$x - 2.0}]
+set x [expr {$x - 2.0 - 0.9}]
+
+# off-state pair: xmh2 on the right, xmh1 to its left, sharing hold across the gap
+set hold_bottom [expr {$row_bottom + 3.0}]
+set half [expr {($hold_switch_l + 2 * $strip) / 2.0}]
+set hold_switch_x [expr {$x - $half}]
+set x [expr {$x - 2 * $half - 0.6}]
+set half [expr {($hold_diode_l + 2 * $strip) / 2.0}]
+set hold_diode_x [expr {$x - $half}]
+set x [expr {$x - 2 * $half - 1.2}]
+set column(ngate) $x
+set x [expr {$x - 0.6}]
+
+# mirror units, copy on the outside and cgate in the middle
+set unit_half [expr {($unit_l + 2 * $strip) / 2.0}]
+set units {xmk2 copy xmk4 cgate xmk3 cgate xmk1 copy}
+foreach {name net} $units {
+    set unit_x($name) [expr {$x - $unit_half}]
+    set unit_net($name) $net
+    set x [expr {$x - 2 * $unit_half - 0.6}]
+}
+set x [expr {$x - 0.6}]
+set column(cap_link) $x
+set x [expr {$x - 0.6}]
+
+# gate copy pair, xmf2 left of xmf1, both with the drain on the left
+set native_half [expr {($native_l + 2 * $strip) / 2.0}]
+set copy_x(xmf1) [expr {$x - $native_half}]
+set copy_x(xmf2) [expr {$copy_x(xmf1) - 2 * $native_half - 1.0}]
+set x [expr {$copy_x(xmf2) - $native_half - 1.0}]
+
+# follower trio, xmf3 between xmo1 and xmo2, all with the drain on the left
+set follower_half [expr {($follower_l + 2 * $strip) / 2.0}]
+set follower_x(xmo2) [expr {$x - $follower_half}]
+set follower_x(xmf3) [expr {$follower_x(xmo2) - 2 * $follower_half - 1.0}]
+set follower_x(xmo1) [expr {$follower_x(xmf3) - 2 * $follower_half - 1.0}]
+set column(lift) [expr {$follower_x(xmo1) - $follower_half - 0.5}]
+set x [expr {$column(lift) - 0.7}]
+
+# clear switch xmx
+set half [expr {($clear_l + 2 * $strip) / 2.0}]
+set clear_x [expr {$x - $half}]
+set x [expr {$x - 2 * $half - 0.8}]
+
+# resistor
+set snake_width [expr {[lindex $snake_box 2] - [lindex $snake_box 0]}]
+set snake_height [expr {[lindex $snake_box 3] - [lindex $snake_box 1]}]
+set snake_x [expr {$x - [lindex $snake_box 2]}]
+set x [expr {$x - $snake_width - 1.0}]
+
+# lift source xms1 in its own n-well, the n-tap on the left, pgate down on the right
+set column(pgate) $x
+set lift_half [expr {($lift_l + 2 * $strip) / 2.0}]
+set lift_well_right [expr {$x - 0.6}]
+set lift_x [expr {$lift_well_right - 0.4 - $lift_half}]
+set lift_tap_right [expr {$lift_x - $lift_half - 0.4}]
+set lift_tap_left [expr {$lift_tap_right - $ring}]
+set lift_well_left [expr {$lift_tap_left - 0.4}]
+set x [expr {$lift_well_left - 1.5}]
+
+# floor device xmfl, vref down on its right, vaux's pin on its left
+set column(vref) [expr {$x - 0.3}]
+set floor_x [expr {$column(vref) - 0.6 - $native_half}]
+set column(vaux) [expr {$floor_x - $native_half - 0.9}]
+set group_left [expr {$column(vaux) - 1.0}]
+
+# draw the mirror units and join their gates on ngate
+puts "viel_cbias: drawing the mirror units"
+set offsets [draw::strips $unit_l 1]
+set half_gate [expr {$unit_l / 2.0 - 0.02}]
+foreach {name net} $units {
+    set unit_gate_y [draw::place_device $cell(unit) $channel(unit) $contact(unit) $unit_x($name) $row_bottom]
+    lassign $offsets drain source
+    draw::via 1 [expr {$unit_x($name) + $drain}] $track($net)
+    draw::vwire m1 [expr {$unit_x($name) + $source}] [expr {$edge + $ring / 2.0}] [expr {$row_bottom + 0.1}] 0.23
+}
+draw::hwire m1 [expr {$unit_x(xmk1) - $half_gate}] [expr {$column(ngate) + 0.115}] $unit_gate_y 0.23
+pin_drop $column(ngate) [expr {$unit_gate_y + 0.115}]
+
+# draw the p-tap ring of the row, up to the units' gate bar
+set row_ring_top [expr {$unit_gate_y + 0.115 + 0.7 + $ring}]
+draw::tap_ring $ring_left $edge $ring_right $row_ring_top $ring mvpsd mvpsc
+
+# draw the gate copy pair: xmf2 a diode from mid to copy, xmf1 from vaux to copy on gate
+puts "viel_cbias: drawing the natives"
+set offsets [draw::strips $native_l 1]
+set half_gate [expr {$native_l / 2.0 - 0.02}]
+set native_top [expr {$row_bottom + $native_w}]
+lassign $offsets drain source
+set gate_y [draw::place_device $cell(native) $channel(native) $contact(native) $copy_x(xmf2) $row_bottom]
+diode_tie [expr {$copy_x(xmf2) + $drain}] $copy_x(xmf2) $half_gate $native_top $gate_y
+draw::via 1 [expr {$copy_x(xmf2) + $drain}] $track(mid)
+draw::via 1 [expr {$copy_x(xmf2) + $source}] $track(copy)
+set native_gate_y [draw::place_device $cell(native) $channel(native) $contact(native) $copy_x(xmf1) $row_bottom]
+draw::via 1 [expr {$copy_x(xmf1) + $drain}] $track(vaux)
+draw::via 1 [expr {$copy_x(xmf1) + $source}] $track(copy)
+draw::vwire m1 $copy_x(xmf1) [expr {$native_gate_y - 0.115}] [expr {$track(gate) + 0.13}] 0.23
+draw::via 1 $copy_x(xmf1) $track(gate)
+
+# draw the follower trio: xmo1 and xmo2 from vaux to cgate on lift, xmf3 a diode from top to mid
+set offsets [draw::strips $follower_l 1]
+set half_gate [expr {$follower_l / 2.0 - 0.02}]
+lassign $offsets drain source
+foreach name {xmo1 xmf3 xmo2} {
+    set gate_y [draw::place_device $cell(follower) $channel(follower) $contact(follower) $follower_x($name) $row_bottom]
+    if {$name eq "xmf3"} {
+        diode_tie [expr {$follower_x($name) + $drain}] $follower_x($name) $half_gate $native_top $gate_y
+        draw::via 1 [expr {$follower_x($name) + $drain}] $track(top)
+        draw::via 1 [expr {$follower_x($name) + $source}] $track(mid)
+    } else {
+        draw::via 1 [expr {$follower_x($name) + $drain}] $track(vaux)
+        draw::via 1 [expr {$follower_x($name) + $source}] $track(cgate)
+        draw::vwire m1 $follower_x($name) [expr {$gate_y - 0.115}] $lift_bar_y 0.23
+    }
+}
+draw::hwire m1 [expr {$column(lift) - 0.115}] [expr {$follower_x(xmo2) + 0.115}] $lift_bar_y 0.23
+draw::vwire m1 $column(lift) [expr {$track(lift) - 0.13}] [expr {$lift_bar_y + 0.115}] 0.23
+draw::via 1 $column(lift) $track(lift)
+
+# draw the floor device xmfl from vin to cgate on vref
+set gate_y [draw::place_device $cell(native) $channel(native) $contact(native) $floor_x $row_bottom]
+set offsets [draw::strips $native_l 1]
+lassign $offsets drain source
+set vin_x [expr {$floor_x + $drain}]
+pin_drop $vin_x [expr {$row_bottom + 0.1}]
+draw::via 1 [expr {$floor_x + $source}] $track(cgate)
+draw::hwire m1 $floor_x [expr {$column(vref) + 0.115}] $gate_y 0.23
+pin_drop $column(vref) [expr {$gate_y + 0.115}]
+
+# draw the clear switch xmx from lift to vss on en_ab
+puts "viel_cbias: drawing the switches and the lift source"
+set clear_bottom [expr {$track(lift) - $clear_w / 2.0}]
+set gate_y [draw::place_device $cell(clear) $channel(clear) $contact(clear) $clear_x $clear_bottom]
+lassign [draw::strips $clear_l 1] drain source
+draw::via 1 [expr {$clear_x + $drain}] $track(lift)
+draw::vwire m1 [expr {$clear_x + $source}] [expr {$edge + $ring / 2.0}] [expr {$clear_bottom + 0.1}] 0.23
+draw::vwire m1 $clear_x [expr {$gate_y - 0.115}] [expr {$track(en_ab) + 0.13}] 0.23
+draw::via 1 $clear_x $track(en_ab)
+
+# draw the off-state pair: xmh1 a diode from cgate to hold, xmh2 from hold to vss on en_ab
+set gate_y [draw::place_device $cell(hold_diode) $channel(hold_diode) $contact(hold_diode) $hold_diode_x $hold_bottom]
+lassign [draw::strips $hold_diode_l 1] drain source
+diode_tie [expr {$hold_diode_x + $drain}] $hold_diode_x [expr {$hold_diode_l / 2.0 - 0.02}] [expr {$hold_bottom + $hold_w}] $gate_y
+draw::via 1 [expr {$hold_diode_x + $drain}] $track(cgate)
+set hold_left [expr {$hold_diode_x + $source}]
+set gate_y [draw::place_device $cell(hold_switch) $channel(hold_switch) $contact(hold_switch) $hold_switch_x $hold_bottom]
+lassign [draw::strips $hold_switch_l 1] drain source
+draw::hwire m1 [expr {$hold_left - 0.115}] [expr {$hold_switch_x + $drain + 0.115}] [expr {$hold_bottom + $hold_w / 2.0 + 0.3}] 0.23
+draw::vwire m1 [expr {$hold_switch_x + $source}] [expr {$edge + $ring / 2.0}] [expr {$hold_bottom + 0.1}] 0.23
+draw::vwire m1 $hold_switch_x [expr {$gate_y - 0.115}] [expr {$track(en_ab) + 0.13}] 0.23
+draw::via 1 $hold_switch_x $track(en_ab)
+
+# draw the lift source xms1 from vaux to lift on pgate, in its own n-well on vaux
+set lift_bottom [expr {$row_bottom + 1.0}]
+set gate_y [draw::place_device $cell(lift) $channel(lift) $contact(lift) $lift_x $lift_bottom]
+lassign [draw::strips $lift_l 1] drain source
+draw::rect nwell $lift_well_left [expr {$lift_bottom - 0.4}] $lift_well_right [expr {$gate_y + 0.5}]
+tap_strip $lift_tap_left $lift_bottom $lift_tap_right [expr {$lift_bottom + $lift_w}] mvnsd mvnsc
+draw::hwire m1 [expr {$lift_tap_right - 0.1}] [expr {$lift_x + $drain}] [expr {$lift_bottom + $lift_w / 2.0}] 0.23
+draw::via 1 [expr {$lift_x + $drain}] $track(vaux)
+draw::via 1 [expr {$lift_x + $source}] $track(lift)
+draw::hwire m1 $lift_x [expr {$column(pgate) + 0.115}] $gate_y 0.23
+pin_drop $column(pgate) [expr {$gate_y + 0.115}]
+
+# draw the resistor, lift on its left end and top on its right
+puts "viel_cbias: drawing the resistor"
+set snake_y [expr {$row_bottom - [lindex $snake_box 1]}]
+draw::place $cell(snake) $snake_x $snake_y
+set contact_h [expr {[lindex $snake_contacts 3] - [lindex $snake_contacts 1]}]
+set contact_y [expr {$row_bottom + $contact_h / 2.0}]
+set lift_end [expr {$snake_x + [lindex $snake_contacts 0] + $resistor_w / 2.0}]
+set top_end [expr {$snake_x + [lindex $snake_contacts 2] - $resistor_w / 2.0}]
+resistor_contact $lift_end $contact_y $contact_h
+resistor_contact $top_end $contact_y $contact_h
+draw::via 1 $lift_end $track(lift)
+draw::via 1 $top_end $track(top)
+
+# run the tracks between their end points
+set span(top) [list $top_end [expr {$follower_x(xmf3) - $follower_half}]]
+set span(lift) [list [expr {$lift_x + $lift_half}] $column(lift)]
+set span(vaux) [list $column(vaux) $copy_x(xmf1)]
+set span(cgate) [list $floor_x $column(cgate)]
+set span(copy) [list $copy_x(xmf2) $unit_x(xmk2)]
+set span(mid) [list [expr {$follower_x(xmf3)}] $copy_x(xmf2)]
+set span(gate) [list $copy_x(xmf1) $column(gate)]
+set span(en_ab) [list $clear_x $column(en_ab)]
+foreach net [array names span] {
+    lassign $span($net) x0 x1
+    draw::hwire m2 [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $track($net) 0.3
+}
+
+# bring vaux, en_ab, gate and cgate down to their pins
+draw::via 1 $column(vaux) $track(vaux)
+pin_drop $column(vaux) [expr {$track(vaux) + 0.13}]
+foreach net {en_ab gate} {
+    draw::via 1 $column($net) $track($net)
+    pin_drop $column($net) [expr {$track($net) + 0.13}]
+}
+
+# draw the capacitor rows, each between two n-tap strips on vss
+puts "viel_cbias: drawing the capacitor"
+set well_bottom [expr {$row_ring_top + $well_gap}]
+set cap_ring_bottom [expr {$well_bottom + 0.4}]
+set contact_offset [expr {[lindex $channel(cap) 1] - ([lindex $contact(cap) 1] + [lindex $contact(cap) 3]) / 2.0}]
+set cap_gates [draw::gates $cap_l $cap_fingers]
+set half_gate [expr {$cap_l / 2.0 - 0.02}]
+set tap_bottom $cap_ring_bottom
+set cap_gate_rows {}
+for {set row 0} {$row < $cap_rows} {incr row} {
+    set cap_gate_y [expr {$tap_bottom + $ring + 0.7 + 0.115}]
+    set cap_bottom [expr {$cap_gate_y + $contact_offset}]
+    set cap_top [expr {$cap_bottom + $cap_w}]
+    lappend cap_gate_rows $cap_gate_y
+    draw::place_device $cell(cap) $channel(cap) $contact(cap) $cap_x $cap_bottom
+    draw::hwire m1 [expr {$cap_x + [lindex $cap_gates 0] - $half_gate}] [expr {$cap_x + [lindex $cap_gates end] + $half_gate}] $cap_gate_y 0.23
+    set tap_bottom [expr {$cap_top + $cap_tap_gap}]
+    foreach offset [draw::strips $cap_l $cap_fingers] {
+        draw::vwire m1 [expr {$cap_x + $offset}] [expr {$cap_top - 0.1}] [expr {$tap_bottom + $ring / 2.0}] 0.23
+    }
+    if {$row < $cap_rows - 1} {
+        tap_strip $ring_left $tap_bottom $ring_right [expr {$tap_bottom + $ring}] mvnsd mvnsc
+    }
+}
+set cap_ring_top [expr {$tap_bottom + $ring}]
+set well_top [expr {$cap_ring_top + 0.4}]
+draw::rect nwell $well_left $well_bottom $well_right $well_top
+draw::tap_ring $ring_left $cap_ring_bottom $ring_right $cap_ring_top $ring mvnsd mvnsc
+
+# join the gate bars of the rows on metal 2 over every fourth finger
+for {set finger 1} {$finger < $cap_fingers} {incr finger 4} {
+    set x [expr {$cap_x + [lindex $cap_gates $finger]}]
+    draw::vwire m2 $x [expr {[lindex $cap_gate_rows 0] - 0.18}] [expr {[lindex $cap_gate_rows end] + 0.18}] 0.3
+    foreach y $cap_gate_rows {
+        draw::via 1 $x $y
+    }
+}
+set cap_gate_y [lindex $cap_gate_rows 0]
+
+# tie the two rings together along the gap
+set ring_mid [expr {$row_ring_top - $ring / 2.0}]
+set cap_ring_mid [expr {$cap_ring_bottom + $ring / 2.0}]
+for {set link_x [expr {$ring_left + $ring / 2.0}]} {$link_x < $group_left} {set link_x [expr {$link_x + 40.0}]} {
+    draw::vwire m1 $link_x $ring_mid $cap_ring_mid 0.6
+}
+draw::vwire m1 [expr {$ring_right - $ring / 2.0}] $ring_mid $cap_ring_mid 0.6
+
+# lift cgate from its track to the capacitor's gate bar, over both rings on metal 2
+set link_via_y [expr {$row_ring_top - $ring - 0.45}]
+foreach x [list $column(cap_link) $column(cgate)] {
+    draw::via 1 $x $track(cgate)
+    draw::vwire m1 $x [expr {$track(cgate) - 0.13}] [expr {$link_via_y + 0.13}] 0.23
+    draw::via 1 $x $link_via_y
+    draw::vwire m2 $x [expr {$link_via_y - 0.18}] [expr {$cap_gate_y + 0.18}] 0.3
+    draw::via 1 $x $cap_gate_y
+}
+pin_drop $column(cgate) [expr {$track(cgate) + 0.13}]
+
+# bring vss down through the bottom ring between vin and vref
+set vss_x $floor_x
+draw::via 1 $vss_x [expr {$edge + $ring / 2.0}]
+draw::vwire m2 $vss_x 0 [expr {$edge + $ring / 2.0 + 0.18}] 0.3
+
+# label the ports
+draw::ports [list \
+    [list vaux m2 $column(vaux) 0.15] \
+    [list vin m2 $vin_x 0.15] \
+    [list vss m2 $vss_x 0.15] \
+    [list vref m2 $column(vref) 0.15] \
+    [list pgate m2 $column(pgate) 0.15] \
+    [list ngate m2 $column(ngate) 0.15] \
+    [list en_ab m2 $column(en_ab) 0.15] \
+    [list gate m2 $column(gate) 0.15] \
+    [list cgate m2 $column(cgate) 0.15]]
+
+# write the GDS
+draw::write viel_cbias $gds
+quit -noprompt
