@@ -33,6 +33,13 @@ proc diode_tie {strip_x gate_x half_gate top gate_y} {
     draw::hwire m1 [expr {min($strip_x, $inner) - 0.115}] [expr {max($strip_x, $inner) + 0.115}] $gate_y 0.23
 }
 
+# place a copy of a cell turned by 90 or 270 degrees with its origin at a point
+proc place_turned {cell orientation x y} {
+    set x [format %.3fum [expr {round($x * 200) / 200.0}]]
+    set y [format %.3fum [expr {round($y * 200) / 200.0}]]
+    getcell $cell $orientation child 0 0 parent $x $y
+}
+
 # drop a metal 1 riser to the pin row and cross the bottom ring on metal 2
 proc pin_drop {x from} {
     global pin_via_y
@@ -56,20 +63,20 @@ set hold_diode_l 1
 set hold_switch_l 0.5
 
 # The 18 capacitors of 100 um x 20 um are drawn as three rows of 22 fingers, each
-# 27.275 um wide, which gives the same 1800 um of gate width at the same length.
+# 27.28 um wide, which gives the same 1800 um of gate width at the same length.
 # Every p-diffusion must lie within 15 um of an n-tap (LU.3), so a row stays under
 # about 28 um and n-tap strips run between the rows.
 set cap_rows 3
 set cap_fingers 22
-set cap_w 27.275
+set cap_w 27.28
 set cap_l 20
 
-# Draw the 440 um resistor as one snake of 24 fingers of 19 um, which Magic extracts
-# as 439.88 um. Keep the finger length on a 10 nm step: an odd 5 nm step draws the
+# Draw the 440 um resistor as one snake of 46 fingers of 10.16 um, which Magic extracts
+# as 439.8 um. Keep the finger length on a 10 nm step: an odd 5 nm step draws the
 # bends differently and extracts about 3 um longer.
 set resistor_w 1
-set resistor_fingers 24
-set resistor_finger_l 19.0
+set resistor_fingers 46
+set resistor_finger_l 10.16
 
 # drawing rules and output
 # The thick-oxide marker reaches 0.185 um past the taps, so the rings start that far in.
@@ -78,6 +85,7 @@ set ring 0.6
 set edge 0.185
 set clearance 0.9
 set well_gap 1.3
+set pin_pitch 2.0
 set cap_tap_gap 0.45
 set gds build/layout/viel_cbias.gds
 
@@ -130,18 +138,19 @@ set ring_right [expr {$cap_x + $cap_width / 2.0 + 0.4 + $ring}]
 set well_right [expr {$ring_right + 0.4}]
 set inner_right [expr {$ring_right - $ring}]
 
-# rows of the device row, from its channel bottom
-set row_bottom [expr {$edge + $ring + $clearance}]
+# tracks of the device row, from its channel bottom
+# The lower mirror units reach 0.165 um below it, so it sits 0.1 um higher than the
+# other rows to keep their thick-oxide marker 0.7 um from the ring's (hvi.2a).
+set row_bottom [expr {$edge + $ring + $clearance + 0.1}]
 set pin_via_y [expr {$row_bottom - 0.5}]
 set track(top) [expr {$row_bottom + 0.6}]
 set track(lift) [expr {$row_bottom + 1.4}]
 set track(vaux) [expr {$row_bottom + 3.0}]
-set track(cgate) [expr {$row_bottom + 3.8}]
 set track(copy) [expr {$row_bottom + 4.6}]
 set track(mid) [expr {$row_bottom + 5.4}]
-set lift_bar_y [expr {$row_bottom + $native_w + 1.2}]
-set track(gate) [expr {$row_bottom + $native_w + 2.0}]
-set track(en_ab) [expr {$row_bottom + $native_w + 2.8}]
+set track(gate) [expr {$row_bottom + 6.2}]
+set track(en_ab) [expr {$row_bottom + 7.0}]
+set track(cgate) [expr {$row_bottom + 9.78}]
 
 # place the devices from the right end, where the pass device's gate comes in
 # Columns run right to left: pins for cgate, gate and en_ab, the off-state pair,
@@ -150,30 +159,33 @@ set track(en_ab) [expr {$row_bottom + $native_w + 2.8}]
 puts "viel_cbias: placing the device row"
 set x [expr {$inner_right - $clearance - 0.3}]
 set column(cgate) $x
-set column(gate) [expr {$x - 1.0}]
-set column(en_ab) [expr {$x - 2.0}]
-set x [expr {$x - 2.0 - 0.9}]
+set column(gate) [expr {$x - $pin_pitch}]
+set column(en_ab) [expr {$x - 2 * $pin_pitch}]
+set x [expr {$column(en_ab) - 0.9}]
 
 # off-state pair: xmh2 on the right, xmh1 to its left, sharing hold across the gap
-set hold_bottom [expr {$row_bottom + 3.0}]
+# The pair stands high enough for xmh1's drain strip to reach the cgate track.
+set hold_bottom [expr {$track(cgate) - 1.48}]
 set half [expr {($hold_switch_l + 2 * $strip) / 2.0}]
 set hold_switch_x [expr {$x - $half}]
 set x [expr {$x - 2 * $half - 0.6}]
 set half [expr {($hold_diode_l + 2 * $strip) / 2.0}]
 set hold_diode_x [expr {$x - $half}]
-set x [expr {$x - 2 * $half - 1.2}]
-set column(ngate) $x
-set x [expr {$x - 0.6}]
+set x [expr {$x - 2 * $half - 1.0}]
 
-# mirror units, copy on the outside and cgate in the middle
-set unit_half [expr {($unit_l + 2 * $strip) / 2.0}]
-set units {xmk2 copy xmk4 cgate xmk3 cgate xmk1 copy}
-foreach {name net} $units {
-    set unit_x($name) [expr {$x - $unit_half}]
-    set unit_net($name) $net
-    set x [expr {$x - 2 * $unit_half - 0.6}]
-}
-set x [expr {$x - 0.6}]
+# mirror units on their side, two columns of two with the gates facing each other
+# The lower pair (xmk1, xmk2) drains into copy, the upper pair (xmk3, xmk4) into
+# cgate, each on the drain strip under its own track. The sources reach the ring
+# through a riser at each outer end. The facing gate contacts stand 0.37 um apart
+# under a metal 1 slab that also carries ngate down to its pin.
+set riser(right) $x
+set unit_right [expr {$x - 0.45 - ([lindex $channel(unit) 3] + 0.29)}]
+set unit_left [expr {$unit_right - 2 * ([lindex $channel(unit) 3] + 0.16) - 0.77}]
+set riser(left) [expr {$unit_left + [lindex $channel(unit) 1] - 0.45}]
+set column(ngate) [expr {($unit_left + $unit_right) / 2.0}]
+set unit_y(lower) [expr {$track(copy) - $unit_l / 2.0 - 0.145}]
+set unit_y(upper) [expr {$track(cgate) - $unit_l / 2.0 - 0.145}]
+set x [expr {$riser(left) - 0.6}]
 set column(cap_link) $x
 set x [expr {$x - 0.6}]
 
@@ -188,8 +200,7 @@ set follower_half [expr {($follower_l + 2 * $strip) / 2.0}]
 set follower_x(xmo2) [expr {$x - $follower_half}]
 set follower_x(xmf3) [expr {$follower_x(xmo2) - 2 * $follower_half - 1.0}]
 set follower_x(xmo1) [expr {$follower_x(xmf3) - 2 * $follower_half - 1.0}]
-set column(lift) [expr {$follower_x(xmo1) - $follower_half - 0.5}]
-set x [expr {$column(lift) - 0.7}]
+set x [expr {$follower_x(xmo1) - $follower_half - 1.0}]
 
 # clear switch xmx
 set half [expr {($clear_l + 2 * $strip) / 2.0}]
@@ -198,7 +209,6 @@ set x [expr {$x - 2 * $half - 0.8}]
 
 # resistor
 set snake_width [expr {[lindex $snake_box 2] - [lindex $snake_box 0]}]
-set snake_height [expr {[lindex $snake_box 3] - [lindex $snake_box 1]}]
 set snake_x [expr {$x - [lindex $snake_box 2]}]
 set x [expr {$x - $snake_width - 1.0}]
 
@@ -215,24 +225,35 @@ set x [expr {$lift_well_left - 1.5}]
 # floor device xmfl, vref down on its right, vaux's pin on its left
 set column(vref) [expr {$x - 0.3}]
 set floor_x [expr {$column(vref) - 0.6 - $native_half}]
-set column(vaux) [expr {$floor_x - $native_half - 0.9}]
+set column(vaux) [expr {$floor_x - $native_half - $pin_pitch}]
 set group_left [expr {$column(vaux) - 1.0}]
 
 # draw the mirror units and join their gates on ngate
 puts "viel_cbias: drawing the mirror units"
-set offsets [draw::strips $unit_l 1]
-set half_gate [expr {$unit_l / 2.0 - 0.02}]
-foreach {name net} $units {
-    set unit_gate_y [draw::place_device $cell(unit) $channel(unit) $contact(unit) $unit_x($name) $row_bottom]
-    lassign $offsets drain source
-    draw::via 1 [expr {$unit_x($name) + $drain}] $track($net)
-    draw::vwire m1 [expr {$unit_x($name) + $source}] [expr {$edge + $ring / 2.0}] [expr {$row_bottom + 0.1}] 0.23
+set half_length [expr {$unit_w / 2.0}]
+foreach level {lower upper} net {copy cgate} {
+    set y $unit_y($level)
+    place_turned $cell(unit) 90 $unit_left $y
+    place_turned $cell(unit) 270 $unit_right $y
+    foreach x [list [expr {$unit_left - $half_length / 2.0}] [expr {$unit_left + $half_length / 2.0}] \
+            [expr {$unit_right - $half_length / 2.0}] [expr {$unit_right + $half_length / 2.0}]] {
+        draw::via 1 $x $track($net)
+    }
+    set source_y [expr {$y - $unit_l / 2.0 - 0.145}]
+    draw::hwire m1 [expr {$riser(left) - 0.115}] [expr {$unit_left - $half_length + 0.5}] $source_y 0.23
+    draw::hwire m1 [expr {$unit_right + $half_length - 0.5}] [expr {$riser(right) + 0.115}] $source_y 0.23
 }
-draw::hwire m1 [expr {$unit_x(xmk1) - $half_gate}] [expr {$column(ngate) + 0.115}] $unit_gate_y 0.23
-pin_drop $column(ngate) [expr {$unit_gate_y + 0.115}]
+foreach side {left right} {
+    draw::vwire m1 $riser($side) [expr {$edge + $ring / 2.0}] [expr {$unit_y(upper) - $unit_l / 2.0 - 0.145 + 0.115}] 0.23
+}
+set slab_left [expr {$unit_left + [lindex $contact(unit) 1] - 0.03}]
+set slab_right [expr {$unit_right - [lindex $contact(unit) 1] + 0.03}]
+draw::rect m1 $slab_left [expr {$pin_via_y - 0.13}] $slab_right [expr {$unit_y(upper) + [lindex $contact(unit) 2]}]
+pin_drop $column(ngate) [expr {$pin_via_y + 0.13}]
+set top_gate_y [expr {$hold_bottom + $hold_w + 0.275}]
 
-# draw the p-tap ring of the row, up to the units' gate bar
-set row_ring_top [expr {$unit_gate_y + 0.115 + 0.7 + $ring}]
+# draw the p-tap ring of the row, up to the off-state pair's gate bars
+set row_ring_top [expr {$top_gate_y + 0.115 + 0.7 + $ring}]
 draw::tap_ring $ring_left $edge $ring_right $row_ring_top $ring mvpsd mvpsc
 
 # draw the gate copy pair: xmf2 a diode from mid to copy, xmf1 from vaux to copy on gate
@@ -248,7 +269,7 @@ draw::via 1 [expr {$copy_x(xmf2) + $source}] $track(copy)
 set native_gate_y [draw::place_device $cell(native) $channel(native) $contact(native) $copy_x(xmf1) $row_bottom]
 draw::via 1 [expr {$copy_x(xmf1) + $drain}] $track(vaux)
 draw::via 1 [expr {$copy_x(xmf1) + $source}] $track(copy)
-draw::vwire m1 $copy_x(xmf1) [expr {$native_gate_y - 0.115}] [expr {$track(gate) + 0.13}] 0.23
+draw::vwire m1 $copy_x(xmf1) [expr {$track(gate) - 0.13}] [expr {$native_gate_y + 0.115}] 0.23
 draw::via 1 $copy_x(xmf1) $track(gate)
 
 # draw the follower trio: xmo1 and xmo2 from vaux to cgate on lift, xmf3 a diode from top to mid
@@ -264,12 +285,10 @@ foreach name {xmo1 xmf3 xmo2} {
     } else {
         draw::via 1 [expr {$follower_x($name) + $drain}] $track(vaux)
         draw::via 1 [expr {$follower_x($name) + $source}] $track(cgate)
-        draw::vwire m1 $follower_x($name) [expr {$gate_y - 0.115}] $lift_bar_y 0.23
+        draw::vwire m1 $follower_x($name) [expr {$track(lift) - 0.13}] [expr {$gate_y + 0.115}] 0.23
+        draw::via 1 $follower_x($name) $track(lift)
     }
 }
-draw::hwire m1 [expr {$column(lift) - 0.115}] [expr {$follower_x(xmo2) + 0.115}] $lift_bar_y 0.23
-draw::vwire m1 $column(lift) [expr {$track(lift) - 0.13}] [expr {$lift_bar_y + 0.115}] 0.23
-draw::via 1 $column(lift) $track(lift)
 
 # draw the floor device xmfl from vin to cgate on vref
 set gate_y [draw::place_device $cell(native) $channel(native) $contact(native) $floor_x $row_bottom]
@@ -299,10 +318,10 @@ draw::via 1 [expr {$hold_diode_x + $drain}] $track(cgate)
 set hold_left [expr {$hold_diode_x + $source}]
 set gate_y [draw::place_device $cell(hold_switch) $channel(hold_switch) $contact(hold_switch) $hold_switch_x $hold_bottom]
 lassign [draw::strips $hold_switch_l 1] drain source
-draw::hwire m1 [expr {$hold_left - 0.115}] [expr {$hold_switch_x + $drain + 0.115}] [expr {$hold_bottom + $hold_w / 2.0 + 0.3}] 0.23
+draw::hwire m1 [expr {$hold_left - 0.115}] [expr {$hold_switch_x + $drain + 0.115}] [expr {$hold_bottom + $hold_w / 2.0 - 0.3}] 0.23
 draw::vwire m1 [expr {$hold_switch_x + $source}] [expr {$edge + $ring / 2.0}] [expr {$hold_bottom + 0.1}] 0.23
-draw::vwire m1 $hold_switch_x [expr {$gate_y - 0.115}] [expr {$track(en_ab) + 0.13}] 0.23
-draw::via 1 $hold_switch_x $track(en_ab)
+draw::hwire m1 $hold_switch_x [expr {$column(en_ab) + 0.115}] $gate_y 0.23
+draw::vwire m1 $column(en_ab) [expr {$track(en_ab) - 0.13}] [expr {$gate_y + 0.115}] 0.23
 
 # draw the lift source xms1 from vaux to lift on pgate, in its own n-well on vaux
 set lift_bottom [expr {$row_bottom + 1.0}]
@@ -331,10 +350,10 @@ draw::via 1 $top_end $track(top)
 
 # run the tracks between their end points
 set span(top) [list $top_end [expr {$follower_x(xmf3) - $follower_half}]]
-set span(lift) [list [expr {$lift_x + $lift_half}] $column(lift)]
+set span(lift) [list [expr {$lift_x + $lift_half}] $follower_x(xmo2)]
 set span(vaux) [list $column(vaux) $copy_x(xmf1)]
 set span(cgate) [list $floor_x $column(cgate)]
-set span(copy) [list $copy_x(xmf2) $unit_x(xmk2)]
+set span(copy) [list $copy_x(xmf2) [expr {$unit_right + $half_length / 2.0}]]
 set span(mid) [list [expr {$follower_x(xmf3)}] $copy_x(xmf2)]
 set span(gate) [list $copy_x(xmf1) $column(gate)]
 set span(en_ab) [list $clear_x $column(en_ab)]
