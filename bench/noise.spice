@@ -20,6 +20,9 @@ bload vout 0 i = -v(loadset) * min(1, max(0, (v(vout) - 0.3) / 0.6))
 cload vout 0 10p
 xdut vin vaux vref vin vout 0 viel
 
+* probe on the cascode's gate for its transfer to VOUT, open in the noise runs
+icgate 0 xdut.xcore.cgate dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -32,6 +35,7 @@ optran 0 0 0 100n 60u 0
 let noise_uvrms = 999
 let density_100_nv = 999
 let density_100k_nv = 999
+let cbias_uvrms = 999
 op
 let vout_op = v(vout)
 echo "vout_v = $&vout_op"
@@ -53,9 +57,30 @@ if vout_op > 1.164 & vout_op < 1.236
       let noise_uvrms = onoise_total*1e6
     end
   end
+
+  * cascode bias at VOUT, bounded above by the whole noise on the cascode's gate times the
+  * gate's transfer to VOUT; the bound also counts the amplifier's noise that the bias copies
+  noise v(xdut.xcore.cgate) vin dec 20 10 10meg
+  alter vin acmag = 0
+  alter icgate acmag = 1
+  ac dec 20 10 10meg
+  let cgate_density = noise3.onoise_spectrum
+  if length(frequency) = length(cgate_density)
+    let to_vout = abs(v(vout) / v(xdut.xcore.cgate))
+    let cbias_density = cgate_density * to_vout
+    let df = frequency * 0
+    let n = length(frequency)
+    let k = 1
+    while k < n
+      let df[k] = frequency[k] - frequency[k - 1]
+      let k = k + 1
+    end
+    let cbias_uvrms = sqrt(mean(cbias_density * cbias_density * df) * n) * 1e6
+  end
 end
 echo "noise_uvrms = $&noise_uvrms"
 echo "density_100_nv = $&density_100_nv"
 echo "density_100k_nv = $&density_100k_nv"
+echo "cbias_uvrms = $&cbias_uvrms"
 .endc
 .end

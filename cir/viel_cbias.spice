@@ -31,7 +31,7 @@ xmfl vin vref cgate vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20
 * off state: lift at VSS, cgate discharged to about a threshold
 * Left high, cgate would keep the pass device's drain near VIN while its gate falls to VSS.
 xmx lift en_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.46 ps=1.46 $ minimum switch
-xmh1 cgate cgate hold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 us from 1.9 V to 1 V
+xmh1 cgate cgate hold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 to 4.6 us from 1.9 V to 1 V on the schematic
 xmh2 hold en_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, as wide as the diode
 
 * capacitor to VSS, about 100 pF: thick PMOS in accumulation, wells on VSS
