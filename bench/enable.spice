@@ -39,6 +39,7 @@ let vout_peak = 999
 let discharge = 999
 let gate_vout_min = -999
 let thin_max = 999
+let cgate_max = 999
 let t_end = vecmax(time)
 if t_end > 130u - 10n
   * supply current with EN low: before EN rises, and again once the output is discharged
@@ -81,6 +82,7 @@ if t_end > 130u - 10n
   let follower = max(vecmax(abs(g - v(vout))), vecmax(abs(g - d)))
   let cascode = max(vecmax(abs(cg - d)), vecmax(abs(cg - v(vin))))
   let thin_max = max(follower, cascode)
+  let cgate_max = vecmax(cg)
 
   * an output that never came within 3 % of 1.2 V did not start, so nothing after EN is judged
   if v_on < 1.164 | v_on > 1.236
@@ -89,9 +91,11 @@ if t_end > 130u - 10n
     let discharge = 999
     let gate_vout_min = -999
     let thin_max = 999
+    let cgate_max = 999
   end
 end
 echo "i_off_ua = $&i_off"
+echo "cgate_max_v = $&cgate_max"
 echo "settle_us = $&settle"
 echo "vout_peak_v = $&vout_peak"
 echo "discharge_us = $&discharge"

@@ -51,6 +51,7 @@ let d = v(xdut.xcore.drain)
 let follower = max(vecmax(abs(g - v(vout)) * late), vecmax(abs(g - d) * late))
 let cascode = max(vecmax(abs(cg - d) * late), vecmax(abs(cg - v(vin)) * late))
 let thin_max = max(follower, cascode)
+let cgate_max = vecmax(cg)
 
 * a regulator that never came up, or a run that stopped before both rails were down, fails
 let run_end = time[length(time)-1]
@@ -60,11 +61,13 @@ if vout_up < 1.164 | vout_up > 1.236 | run_end < 149.9u
   let vout_vin_max = 999
   let gate_vout_min = -999
   let thin_max = 999
+  let cgate_max = 999
 end
 echo "vgs_max_v = $&vgs_max"
 echo "vout_min_v = $&vout_min"
 echo "vout_vin_max_v = $&vout_vin_max"
 echo "gate_vout_min_v = $&gate_vout_min"
 echo "thin_v_max = $&thin_max"
+echo "cgate_max_v = $&cgate_max"
 .endc
 .end

@@ -52,6 +52,7 @@ let vout_peak = 999
 let gate_vout_min = -999
 let vout_vin_max = 999
 let thin_max = 999
+let cgate_max = 999
 let t_end = vecmax(time)
 if t_end > t_stop - 10n & v_final > 1.164 & v_final < 1.236
   let vout_peak = vecmax(v(vout))
@@ -66,6 +67,7 @@ if t_end > t_stop - 10n & v_final > 1.164 & v_final < 1.236
   let follower = max(vecmax(abs(g - v(vout))), vecmax(abs(g - d)))
   let cascode = max(vecmax(abs(cg - d)), vecmax(abs(cg - v(vin))))
   let thin_max = max(follower, cascode)
+  let cgate_max = vecmax(cg)
 
   let settle = (t_last_out - t_later) * 1e6
   if settle < 0
@@ -79,5 +81,6 @@ echo "vout_final_v = $&v_final"
 echo "gate_vout_min_v = $&gate_vout_min"
 echo "vout_vin_max_v = $&vout_vin_max"
 echo "thin_v_max = $&thin_max"
+echo "cgate_max_v = $&cgate_max"
 .endc
 .end

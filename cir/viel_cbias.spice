@@ -2,19 +2,19 @@
 .subckt viel_cbias vaux vin vss vref pgate ngate en_ab gate cgate
 
 * copy of the gate: native follower down, matched native diode back up
-* Both sources share one node and carry one unit each, so mid sits at the gate.
+* Both sources share one node and carry half a unit each, so mid sits at the gate.
 * Natives keep the chain under VAUX with the body effect of a 1.1 to 1.6 V source.
 xmf1 vaux gate copy vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 40 um2 for matching with xmf2
 xmf2 mid mid copy vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmf1
-xmk1 copy ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one bias unit, two with xmk2
-xmk2 copy ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit
+xmk1 copy ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a unit, one with xmk2
+xmk2 copy ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half
 
-* level shift: one unit through the bias resistor's kind, plus a replica of the output follower
+* level shift: half a unit through the bias resistor's kind, plus a replica of the output follower
 * The unit times the bias resistor is close to proportional to temperature, so the shift
-* is 0.09 V at ss_cold and 0.15 V at ff_hot, which follows the follower's saturation voltage.
-xms1 lift pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, as the bias mirror
-xrs lift top vss sky130_fd_pr__res_high_po w=1 l=440 $ width of the bias resistor, 0.12 V at tt
-xmf3 top top mid vss sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of xmo1 at one unit
+* runs from 0.10 V at ss_cold to 0.19 V at ff_hot with the macro's bias, as the follower's saturation voltage does.
+xms1 lift pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit, keeps VAUX under 5 uA at ff_hot
+xrs lift top vss sky130_fd_pr__res_high_po w=1 l=780 $ width of the bias resistor, 0.15 V shift at tt
+xmf3 top top mid vss sky130_fd_pr__nfet_05v0_nvt w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xmo1 at half a unit
 
 * output follower, two units at the replica's current density
 * Short natives source tens of uA into the capacitor as the gate rises with a load step.

@@ -1,0 +1,80 @@
+Cascode bias
+============
+
+The cascode's gate is driven by ``viel_cbias``, which copies the pass device's
+gate through a matched pair of natives, lifts the copy by one bias unit across
+a res_high_po resistor and drives about 100 pF of thick-oxide MOS capacitor
+through two native followers. Three versions failed on the schematic before
+this one. Each is kept here with its cause and fix. All figures in this note
+are from ``signoff sim signoff/viel.toml`` with ``--schematic``.
+
+Capacitor to VOUT
+-----------------
+
+Symptom
+   With the 100 pF returned to VOUT, the worst rejection from 1 kHz to
+   100 MHz read 29 dB at ss_cold and 10 mA. Returned to the pass device's
+   drain it read 12 dB.
+
+Cause
+   The cascode's gate-drain capacitance injects VIN's ripple into the gate
+   node. A capacitor to VOUT hands that current straight to the output, and a
+   capacitor to the drain couples the drain's own ripple back onto the gate.
+
+Fix
+   The capacitor returns to VSS (35.8 dB at the same point). It is thick
+   oxide, because the cascode's gate reaches 1.97 V at ff_hot.
+
+Gate dip as EN rises
+--------------------
+
+Symptom
+   On the enable bench the cascode's gate fell to 0.14 V in the first
+   microseconds after EN rose, while VIN stood at 1.98 V. The cascode's
+   gate-drain oxide then carried 1.84 V at ff_hot, above the thin-oxide row's
+   1.8 V.
+
+Cause
+   The output sinks run as soon as the bias starts, but the copy of the pass
+   device's gate is still near VSS, so nothing holds the capacitor up.
+
+Fix
+   A long native from VIN with its gate on VREF sets a floor of about 0.3 V.
+   It carries nanoamperes once the follower has lifted the node above it.
+
+Gate held high as EN falls
+--------------------------
+
+Symptom
+   After EN fell the capacitor kept the cascode's gate near 1.9 V while the
+   pass device's gate fell to VSS. The pass device's drain followed the
+   cascode's gate, and its gate-drain oxide carried 1.95 V at ff_hot.
+
+Cause
+   With the lift switched off, only the sinks discharge 100 pF, and they die
+   with the bias.
+
+Fix
+   A diode and a switch on en_ab pull the gate down to about one threshold
+   (0.28 to 0.39 V at rest) in 2.5 to 4.6 us from 1.9 V to 1.0 V. The pass
+   device's drain then sits near that level while the regulator is off.
+
+Source impedance and following
+------------------------------
+
+The followers run at two bias units, about 2 uA, in weak inversion, and the
+copy and the lift at half a unit each, so that the cell draws 3.0 uA from
+VAUX at tt and 4.3 uA at ff_hot, where the bias unit is largest. With one
+unit each it drew 5.7 uA at ff_hot, above its 5 uA budget. Their
+output impedance, read at 1 kHz on the cell alone with ideal 1 uA units, is
+15.4 kohm at tt, 12.1 kohm at ss_cold and 19.1 kohm at ff_hot, above the
+10 kohm of the plan's sizing. The plan's 10 kohm assumed 40 pF. With 100 pF
+the gate's impedance is 11.0, 9.6 and 12.2 kohm at 100 kHz and 1.6 kohm at
+1 MHz, against 9.7 and 3.7 kohm for 10 kohm with 40 pF. Halving it needs
+four units in the followers, and the cell's VAUX current would then pass
+its 5 uA budget at ff_hot. The miss is kept in
+``signoff/pending``.
+
+Following the pass device's gate upward by 0.3 V takes 1.0 to 1.8 us to come
+within 30 mV on the cell alone (``cbias_alone``, ``follow_us``). The load-step
+rows hold with it.
