@@ -96,10 +96,10 @@ def read_passives(folder):
 
 def read_pass(folder, noise_frequency):
     text = (folder / "pass.log").read_text()
-    blocks = {"gate_v": figure(text, "gate_v", "pass deck")}
+    blocks = {name: figure(text, name, "pass deck") for name in ("gate_v", "drain_v", "cgate_v")}
     columns = []
-    for drive in ("gate", "drain", "source"):
-        frequency, currents = read_table(folder / f"pass_drive_{drive}.txt", 3)
+    for drive in ("gate", "drain", "source", "vin", "cgate"):
+        frequency, currents = read_table(folder / f"pass_drive_{drive}.txt", 5)
         columns.append(currents)
     blocks["pass_frequency"] = frequency
     blocks["pass"] = matrix(columns)
@@ -118,16 +118,20 @@ def read_pass(folder, noise_frequency):
 
 def read_amp(folder, noise_frequency):
     runs = {}
-    frequency, (v1, gate_current) = read_table(folder / "amp_out1_free.txt", 2)
-    runs["out1_free"] = {"v1": v1, "gate_current": gate_current}
+    frequency, (v1, gate_current, vy, reference_current) = read_table(folder / "amp_out1_free.txt", 4)
+    runs["out1_free"] = {"v1": v1, "gate_current": gate_current, "vy": vy,
+                         "reference_current": reference_current}
     _, (v1, vy, gate_current, input_current, vinn) = read_table(folder / "amp_input_free.txt", 5)
     runs["input_free"] = {"v1": v1 / vinn, "vy": vy / vinn, "gate_current": gate_current / vinn,
                           "input_current": input_current / vinn}
     _, (v1, vy, gate_current) = read_table(folder / "amp_gate_free.txt", 3)
     runs["gate_free"] = {"v1": v1, "vy": vy, "gate_current": gate_current}
-    for drive, count in (("input", 3), ("gate", 3), ("split", 4)):
-        _, values = read_table(folder / f"amp_{drive}_short.txt", count)
-        runs[f"{drive}_short"] = dict(zip(("short", "vy", "gate_current", "vt"), values))
+    for drive, names in (("input", ("short", "vy", "gate_current", "reference_current")),
+                         ("gate", ("short", "vy", "gate_current", "reference_current")),
+                         ("split", ("short", "vy", "gate_current", "vt", "reference_current")),
+                         ("reference", ("short", "vy", "gate_current", "reference_current"))):
+        _, values = read_table(folder / f"amp_{drive}_short.txt", len(names))
+        runs[f"{drive}_short"] = dict(zip(names, values))
     blocks = {"amp_frequency": frequency, "amp_runs": runs}
     _, (diode,) = read_table(folder / "amp_diode.txt", 1)
     blocks["gm_mirror"] = float(1 / diode[0].real)
@@ -135,6 +139,22 @@ def read_amp(folder, noise_frequency):
     if not np.allclose(frequency, noise_frequency, rtol=1e-6):
         raise ModelError("the amplifier and divider noise grids differ")
     blocks["amp_noise"] = density
+    return blocks
+
+
+def read_cbias(folder):
+    text = (folder / "cbias.log").read_text()
+    blocks = {"cgate_bias_v": figure(text, "cgate_v", "cascode bias deck")}
+    columns = {}
+    for drive in ("cgate", "gate", "vin"):
+        frequency, (cgate_current, gate_current) = read_table(folder / f"cbias_drive_{drive}.txt", 2)
+        columns[drive] = (-cgate_current, -gate_current)
+    blocks["cbias_frequency"] = frequency
+    blocks["cbias"] = columns
+    blocks["reference_frequency"], (current,) = read_table(folder / "reference_drive.txt", 1)
+    blocks["reference"] = -current
+    _, (current,) = read_table(folder / "reference_drive_vin.txt", 1)
+    blocks["reference_vin"] = -current
     return blocks
 
 
@@ -155,7 +175,13 @@ def simulate_blocks(folder, header, netlist, load):
     simulate_pass(folder, header, netlist, load + blocks["divider_current"])
     blocks.update(read_pass(folder / "pass", blocks["noise_frequency"]))
 
-    # error amplifier with its bias, its gate held where the pass device needs it
+    # cascode bias and the reference input's source, the gate where the pass device needs it
+    deck = compose_deck((DECKS / "cbias.spice").read_text(), header, netlist,
+                        [("gate_op", f"{blocks['gate_v']:.6f}")])
+    run_deck(folder, "cbias", deck)
+    blocks.update(read_cbias(folder))
+
+    # error amplifier with its bias, its gate held there too
     deck = compose_deck((DECKS / "amp.spice").read_text(), header, netlist,
                         [("gate_op", f"{blocks['gate_v']:.6f}")])
     run_deck(folder, "amp", deck)
@@ -168,11 +194,16 @@ def fit_parameters(blocks, wires):
     follower = fit.fit_pass(blocks["pass_frequency"], blocks["pass"])
     divider = fit.fit_divider(blocks["divider_frequency"], blocks["divider"])
     C_out = fit.capacitance(blocks["outcap_frequency"], blocks["outcap"])
+    columns = blocks["cbias"]
+    bias = fit.fit_cascode_bias(blocks["cbias_frequency"], columns["cgate"], columns["gate"], columns["vin"])
+    reference = fit.fit_reference_source(blocks["reference_frequency"], blocks["reference"],
+                                         blocks["reference_vin"])
     parameters = loop.Parameters(
-        **amplifier, **follower, **divider, C_out=C_out,
+        **amplifier, **follower, **divider, **bias, **reference, C_out=C_out,
         C_wire_gate=wires.get("gate", 0.0), C_wire_out=wires.get("vout", 0.0),
         C_wire_div=wires.get("fb_div", 0.0), C_wire_amp=wires.get("fb_amp", 0.0),
-        C_load=BENCH_LOAD_CAPACITANCE)
+        C_wire_ref=wires.get("refss", 0.0), C_wire_drain=wires.get("drain", 0.0),
+        C_wire_cgate=wires.get("cgate", 0.0), C_load=BENCH_LOAD_CAPACITANCE)
     return parameters, tail_rms
 
 
@@ -181,7 +212,7 @@ def amplifier_fit_error(p, blocks):
     frequency = blocks["amp_frequency"]
     i = int(np.argmin(np.abs(frequency - 1e6)))
     s = 2j * np.pi * frequency[i]
-    held = p.replace(gm=0.0, gds=0.0, Cgs=0.0, Cgd=0.0, Cgb=0.0)
+    held = p.replace(gm=0.0, gds=0.0, Cgs=0.0, Cgd=0.0, Cgb=0.0, Cgv=0.0, C_cb_gate=0.0)
     A, B = loop.node_equations(held, s, closed=False)
     runs = blocks["amp_runs"]
 
@@ -290,7 +321,8 @@ def main():
     log(f"blocks at {environment('SIGNOFF_CORNER')}, load {load * 1e3:g} mA")
     wires = wire_capacitances(netlist, root / "cir" / "viel_core.spice")
     log("wiring between blocks: " + ", ".join(f"{net} {wires.get(net, 0.0) * 1e15:.0f} fF"
-                                              for net in ("gate", "vout", "fb_div", "fb_amp")))
+                                              for net in ("gate", "vout", "fb_div", "fb_amp", "refss",
+                                                          "drain", "cgate")))
     blocks = simulate_blocks(folder, header, netlist, load)
     parameters, tail_rms = fit_parameters(blocks, wires)
     input_error, gate_error = amplifier_fit_error(parameters, blocks)
@@ -314,6 +346,8 @@ def main():
 
     # figures: the model's, each beside the transistors' where a deck gives one
     print(f"psrr_1m_error_db = {abs(model['psrr_1m_db'] - transistors['psrr_1m_db']):.4f}")
+    # signed, the model's gain margin less the loop bench's
+    print(f"gm_error_db = {model['gm_db'] - transistors['gm_db']:.4f}")
     print(f"noise_uvrms = {model['noise_uvrms']:.3f}")
     for name in ("psrr_1m_db", "psrr_10m_db", "pm_deg", "gm_db", "fc_hz", "noise_uvrms"):
         print(f"{name}_model = {model[name]:.6g}")
@@ -325,9 +359,12 @@ def main():
     print(f"amp_fit_input_error_pct = {input_error:.3f}")
     print(f"amp_fit_gate_error_pct = {gate_error:.3f}")
     print(f"tail_fit_rms = {tail_rms:.4g}")
+    print(f"cgate_pass_v = {blocks['cgate_v']:.4f}")
+    print(f"cgate_bias_v = {blocks['cgate_bias_v']:.4f}")
     for name in ("gmy", "gmd", "f_mirror", "f_pair_zero", "g_a", "g_b", "g_t", "C_Y", "Cc", "R1", "C1", "gm2",
-                 "Cm", "R2", "C2", "Rg", "Cg", "C_in", "gm", "gds", "Cgs", "Cgd", "R_top", "R_bot",
-                 "Cff", "Rff", "C_out"):
+                 "Cm", "R2", "C2", "Rg", "Cg", "C_in", "gmy_r", "gmd_r", "f_ref_zero", "f_ref_pole", "C_r",
+                 "C_ry", "C_ru", "C_r1", "R_ref", "C_ref", "gm", "gds", "Cgs", "Cgd", "gmc", "gdsc",
+                 "Cdd", "Ccv", "Ccd", "R_cb", "C_cb", "track", "R_top", "R_bot", "Cff", "Rff", "C_out"):
         print(f"param_{name} = {getattr(parameters, name):.6g}")
     print(f"model_seconds = {time.monotonic() - started:.1f}")
 

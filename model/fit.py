@@ -42,24 +42,95 @@ def checked(result, names, what):
 # pass device
 
 def fit_pass(frequency, Y):
-    """gm, gds and the capacitances of the pass device from its 3x3 admittance matrix.
+    """Follower and cascode parameters from the pass cell's 5x5 admittance matrix.
 
-    Y[:, i, j] is the current into terminal i (gate, drain, source) per volt on terminal j.
+    Y[:, i, j] is the current into terminal i per volt on terminal j, in the order gate, drain
+    (the follower's, the cascode's source), source (VOUT), VIN and the cascode's gate.
     """
-    gate, drain, source = range(3)
-    Cgs = -capacitance(frequency, Y[:, gate, source])
-    Cgd = -capacitance(frequency, Y[:, gate, drain])
-    Cgg = capacitance(frequency, Y[:, gate, gate])
+    gate, drain, source, vin, cgate = range(5)
+
+    def coupling(i, j):
+        return -capacitance(frequency, Y[:, i, j])
+
+    Cgs, Cgd, Cgv = coupling(gate, source), coupling(gate, drain), coupling(gate, vin)
     return {
         "gm": float(-Y[0, source, gate].real),
         "gds": float(-Y[0, source, drain].real),
         "Cgs": Cgs,
         "Cgd": Cgd,
-        "Cgb": Cgg - Cgs - Cgd,
-        "Csg": -capacitance(frequency, Y[:, source, gate]),
-        "Csd": -capacitance(frequency, Y[:, source, drain]),
+        "Cgv": Cgv,
+        "Cgb": capacitance(frequency, Y[:, gate, gate]) - Cgs - Cgd - Cgv,
+        "Csg": coupling(source, gate),
+        "Csd": coupling(source, drain),
+        "Csv": coupling(source, vin),
         "Css": capacitance(frequency, Y[:, source, source]),
+        "gmc": float(-Y[0, drain, cgate].real),
+        "gdsc": float(-Y[0, drain, vin].real),
+        "Cdg": coupling(drain, gate),
+        "Cds": coupling(drain, source),
+        "Cdd": capacitance(frequency, Y[:, drain, drain]),
+        "Cdv": coupling(drain, vin),
+        "Cdc": coupling(drain, cgate),
+        "Ccv": coupling(cgate, vin),
+        "Ccd": coupling(cgate, drain),
+        "Ccc": capacitance(frequency, Y[:, cgate, cgate]),
     }
+
+
+def fit_cascode_bias(frequency, cgate, gate, vin):
+    """R_cb, C_cb, the level's tracking of the gate and the couplings of the cascode bias.
+
+    cgate, gate and vin are the columns of the bias's own runs, each a pair of currents into its
+    cgate and gate terminals per volt on the driven terminal.
+    """
+    f = np.asarray(frequency)
+    own = cgate[0]
+    R_cb = 1 / own[0].real
+    follow = -gate[0] * R_cb
+    track, f_track = float(follow[0].real), 1e15
+    if abs(track) > 1e-3:
+        def model(x):
+            return track / (1 + 1j * f / (x[0] * 1e6))
+
+        result = least_squares(lambda x: relative(model(x), follow), [10.0], bounds=([1e-3], [1e9]))
+        f_track = checked(result, ["f_track"], "cascode bias tracking")["f_track"] * 1e6
+    return {
+        "R_cb": float(R_cb),
+        "C_cb": capacitance(f, own),
+        "track": track,
+        "f_track": f_track,
+        "G_cbv": float(-vin[0][0].real),
+        "C_cbv": -capacitance(f, vin[0]),
+        "C_cb_gate": capacitance(f, gate[1]),
+    }
+
+
+def fit_reference_source(frequency, admittance, from_vin):
+    """R_ref beside C_ref, what holds the reference input, and what VIN couples onto it.
+
+    admittance is the current into the soft start's output per volt there, from_vin the same
+    current per volt on VIN. VIN reaches the output through the gate of the soft start's follower,
+    which follows VIN below the ramp node's corner f_rv, so the coupling is C_rv in series with
+    that corner, beside a small direct C_rvd.
+    """
+    f = np.asarray(frequency)
+    s = 2j * np.pi * f
+    coupling = -from_vin
+    source = {"R_ref": float(1 / admittance[0].real), "C_ref": capacitance(f, admittance)}
+    if not np.any(np.abs(coupling) > 1e-18):
+        return {**source, "G_rv": 0.0, "C_rv": 0.0, "f_rv": 1e15, "C_rvd": 0.0}
+    C_low = capacitance(f, coupling, (f[0], 10 * f[0]))
+
+    def model(x):
+        return x[3] * 1e-9 + s * x[0] * 1e-12 / (1 + 1j * f / (x[1] * 1e6)) + s * x[2] * 1e-12
+
+    # The corner starts where the coupling's real part meets its low-frequency capacitance.
+    start = max(abs(coupling[-1].real) / (2 * np.pi * max(abs(C_low), 1e-18)) / 1e6, 1e-3)
+    result = least_squares(lambda x: relative(model(x), coupling), [C_low * 1e12, start, 0.0, 0.0],
+                           bounds=([-1e3, 1e-4, -1e3, -1e3], [1e3, 1e5, 1e3, 1e3]))
+    values = checked(result, ["C_rv", "f_rv", "C_rvd", "G_rv"], "reference coupling")
+    return {**source, "G_rv": values["G_rv"] * 1e-9, "C_rv": values["C_rv"] * 1e-12,
+            "f_rv": values["f_rv"] * 1e6, "C_rvd": values["C_rvd"] * 1e-12}
 
 
 # divider
@@ -112,6 +183,30 @@ def fit_pole_zero(frequency, response, band=WIDE):
             best = result
     values = checked(best, ["g", "fz", "fp"], "pole and zero")
     return values["g"] * scale, values["fz"] * 1e6, values["fp"] * 1e6
+
+
+def fit_signed_zero(frequency, response, band=WIDE):
+    """As fit_pole_zero, with the zero in either half-plane; a negative fz lies in the left one.
+
+    The zero is fitted as its inverse, so that a path with no zero reaches 0 without a bound.
+    """
+    chosen = in_band(frequency, band)
+    f = np.asarray(frequency)[chosen]
+    scale = response[0].real
+
+    def model(x):
+        return scale * x[0] * (1 - 1j * f * x[1] / 1e6) / (1 + 1j * f * x[2] / 1e6)
+
+    best = None
+    for start in ([1.0, 0.05, 0.05], [1.0, -0.05, 0.05], [1.0, 0.0, 0.01]):
+        result = least_squares(lambda x: relative(model(x), response[chosen]), start,
+                               bounds=([0, -100, 0], [10, 100, 100]))
+        if best is None or result.cost < best.cost:
+            best = result
+    values = checked(best, ["g", "inverse_zero", "inverse_pole"], "reference path")
+    zero = 1e6 / values["inverse_zero"] if values["inverse_zero"] else 1e15
+    pole = 1e6 / values["inverse_pole"] if values["inverse_pole"] else 1e15
+    return values["g"] * scale, zero, pole
 
 
 def fit_shunt(frequency, admittance, band, start, resistor_max, name):
@@ -196,12 +291,13 @@ def fit_amplifier(frequency, runs):
     """Every amplifier parameter from its held and shorted runs.
 
     runs holds complex responses per unit drive:
-      out1_free: 'v1' and 'gate_current' for a current into the first-stage output, gate held
-      input_short, gate_short, split_short: 'short' (current into the shorted first-stage output),
-        'vy' (split node) and 'gate_current' for the feedback input, the gate and a current into
-        the split node; split_short also 'vt' (tail)
+      out1_free: 'v1', 'vy' and 'gate_current' for a current into the first-stage output, gate held
+      input_short, gate_short, split_short, reference_short: 'short' (current into the shorted
+        first-stage output), 'vy' (split node) and 'gate_current' for the feedback input, the gate,
+        a current into the split node and the reference input; split_short also 'vt' (tail)
       input_free: 'input_current' into the feedback input
-    Gate currents are those the held gate's source delivers, so the amplifier sinks their negative.
+    out1_free and the shorted runs also hold 'reference_current'. Gate and reference currents are
+    those the held sources deliver, so the amplifier sinks their negative.
     """
     f = np.asarray(frequency)
     s = 2j * np.pi * f
@@ -235,8 +331,22 @@ def fit_amplifier(frequency, runs):
     # input capacitance at the feedback pin
     C_in = capacitance(f, -runs["input_free"]["input_current"], (1e5, 3e6))
 
+    # reference input: its drive of the split node and the first-stage output
+    reference = runs["reference_short"]
+    gmy_r = float((reference["vy"] * split_admittance)[0].real)
+    gmd_r, f_ref_zero, f_ref_pole = fit_signed_zero(f, reference["short"] - split_to_output * reference["vy"])
+
+    # reference input: what the split node, the feedback input and the first-stage output couple onto it
+    C_ry = capacitance(f, split["reference_current"] / split["vy"])
+    C_ru = capacitance(f, pair["reference_current"] - s * C_ry * pair["vy"])
+    C_r = capacitance(f, -reference["reference_current"] + s * C_ry * reference["vy"])
+    out1_run = runs["out1_free"]
+    C_r1 = capacitance(f, (out1_run["reference_current"] - s * C_ry * out1_run["vy"]) / out1_run["v1"])
+
     values = {"gmy": gmy, "gmd": gmd, "f_mirror": f_mirror, "f_pair_zero": f_pair_zero, "Cc": Cc,
-              "R1": R1, "C1": C1, "R1x": R1x, "C1x": C1x, "gm2": gm2, "Cm": Cm, "C_in": C_in}
+              "R1": R1, "C1": C1, "R1x": R1x, "C1x": C1x, "gm2": gm2, "Cm": Cm, "C_in": C_in,
+              "gmy_r": gmy_r, "gmd_r": gmd_r, "f_ref_zero": f_ref_zero, "f_ref_pole": f_ref_pole,
+              "C_r": C_r, "C_ry": C_ry, "C_ru": C_ru, "C_r1": C_r1}
     values.update({key: tail[key] for key in ("g_a", "g_b", "g_t", "C_t", "C_Y")})
     values.update(gate_values)
     return values, tail["tail_fit_rms"]

@@ -52,7 +52,7 @@ def step_response(p, gate_source, drain_current, standing, low=50e-6, high=10e-3
     G[o1, x1] = -1 / p.R1x
     C[x1, x1] = p.C1x
     G[x1, x1], G[x1, o1] = 1 / p.R1x, -1 / p.R1x
-    C[g, g] = p.C2 + p.Cc + p.Cgs + p.Cgd + p.Cgb + p.C_wire_gate
+    C[g, g] = p.C2 + p.Cc + p.Cgs + p.Cgd + p.Cgb + p.Cgv + p.C_cb_gate + p.C_wire_gate
     C[g, y], C[g, o1], C[g, o] = -p.Cc, -p.Cm, -p.Cgs
     G[g, g], G[g, m], G[g, o1] = 1 / p.R2 + 1 / p.Rg, -1 / p.Rg, p.gm2
     C[m, m] = p.Cg

@@ -98,6 +98,56 @@ def test_rejection_through_the_gate():
         assert found == pytest.approx(expected, abs=0.01)
 
 
+def test_rejection_through_the_cascode():
+    # Loop cut and gate still: VIN reaches the follower's drain through the cascode's gdsc against
+    # its gmc, and VOUT through the follower's gds. Above the bias's corner the cascode's Cgd moves
+    # its gate as well, which the cascode's gmc passes to the drain.
+    cascode = dict(gmc=10e-3, gdsc=100e-6, Ccv=1.5e-12, R_cb=3e3, C_cb=150e-12)
+    p = simple_loop(gm2=0.0, gm=10e-3, gds=200e-6, **cascode)
+    G = 1 / (p.R_top + p.R_bot)
+    for f in (1e3, 1e6, 1e8):
+        s = 2j * math.pi * f
+        cgate = s * p.Ccv / (1 / p.R_cb + s * (p.C_cb + p.Ccv))
+        drain_row = p.gmc + p.gdsc + p.gds - (p.gm + p.gds) * p.gds / (p.gm + p.gds + G)
+        drain = (p.gdsc + p.gmc * cgate) / drain_row
+        expected = -20 * math.log10(abs(drain * p.gds / (p.gm + p.gds + G)))
+        found = loop.rejection_db(p.replace(Ccc=p.Ccv), [f])[0]
+        print(f"cascode at {f:.0e} Hz: {found:.3f} dB (expected {expected:.3f} dB)")
+        assert found == pytest.approx(expected, abs=0.01)
+
+    # without the cascode the drain sits on VIN
+    bare = loop.rejection_db(simple_loop(gm2=0.0, gm=10e-3, gds=200e-6), [1e3])[0]
+    print(f"drain on VIN: {bare:.3f} dB")
+    assert bare == pytest.approx(-20 * math.log10(200e-6 / (10e-3 + 200e-6 + G)), abs=0.01)
+
+
+def test_reference_input_is_the_other_input():
+    # A symmetric pair (gmd_r = -gmd) makes the reference input the loop's non-inverting input:
+    # VOUT follows it by 1/beta times T/(1 + T). VIN reaches it as G_rv into R_ref.
+    p = simple_loop(gds=1e-12, gmd_r=-100e-6, f_ref_zero=1e15, f_ref_pole=1e15, R_ref=1e4, G_rv=1e-6)
+    loop_dc = abs(loop.loop_gain(p, [1.0])[0])
+    expected = p.G_rv * p.R_ref * 2 * loop_dc / (1 + loop_dc)
+    found = abs(loop.solve(p, [1.0])[0, 3, 0])
+    print(f"VIN through the reference input: {found:.6f} V/V (expected {expected:.6f}), T(0) {loop_dc:.1f}")
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_loop_gain_reads_as_double_injection():
+    # For an amplifier input that only loads the tap (C_in), the double-injection gain equals the
+    # gain of the loop with C_in moved onto the tap, while the voltage injection alone does not.
+    p = simple_loop(C_in=5e-12, Cff=10e-12, Rff=20e3, R_top=12e3, R_bot=12e3)
+    moved = p.replace(C_in=0.0, C_tap=p.C_in)
+    frequency = np.logspace(3, 9, 61)
+    found = loop.loop_gain(p, frequency)
+    expected = -loop.solve(moved, frequency, closed=False)[:, 4, 1]
+    voltage = -loop.solve(p, frequency, closed=False)[:, 4, 1]
+    worst = np.max(np.abs(found / expected - 1))
+    print(f"double injection against the loaded loop: {worst:.2e} at worst; voltage injection alone "
+          f"{np.max(np.abs(voltage / expected - 1)):.2f}")
+    assert worst < 1e-9
+    assert np.max(np.abs(voltage / expected - 1)) > 0.1
+
+
 def test_compensation_branch_admittance():
     # With the second stage off, the gate sees Cc in series with the split node's 1/gY.
     p = split_length(10e-12).replace(gm2=0.0, R2=1e6, C2=1e-12)
@@ -307,16 +357,29 @@ def amplifier_runs(p, frequency):
     vy_input = p.gmy / split
     vy_split = 1 / split
     vy_gate = s * p.Cc / split
+    vy_reference = p.gmy_r / split
     v1 = 1 / out1
+
+    # the held reference source takes what the split node and the first-stage output couple onto it
+    def reference_current(vy, direct=0.0):
+        return s * p.C_ry * vy + direct
+
     return {
-        "out1_free": {"v1": v1, "gate_current": -(p.gm2 - s * p.Cm) * v1},
+        "out1_free": {"v1": v1, "gate_current": -(p.gm2 - s * p.Cm) * v1, "vy": np.zeros_like(v1),
+                      "reference_current": s * p.C_r1 * v1},
         "input_free": {"input_current": -s * p.C_in},
         "input_short": {"short": k * gY * vy_input + loop.pair_to_output(p, s), "vy": vy_input,
-                        "gate_current": -s * p.Cc * vy_input},
+                        "gate_current": -s * p.Cc * vy_input,
+                        "reference_current": reference_current(vy_input, s * p.C_ru)},
         "gate_short": {"short": k * gY * vy_gate + s * p.Cm, "vy": vy_gate,
-                       "gate_current": -(gate_row - s * p.Cc * vy_gate)},
+                       "gate_current": -(gate_row - s * p.Cc * vy_gate),
+                       "reference_current": reference_current(vy_gate)},
         "split_short": {"short": k * gY * vy_split, "vy": vy_split, "gate_current": s * p.Cc * vy_split,
-                        "vt": vy_split * p.g_a / (p.g_a + g_f + Y_t)},
+                        "vt": vy_split * p.g_a / (p.g_a + g_f + Y_t),
+                        "reference_current": reference_current(vy_split)},
+        "reference_short": {"short": k * gY * vy_reference + loop.reference_to_output(p, s),
+                            "vy": vy_reference, "gate_current": -s * p.Cc * vy_reference,
+                            "reference_current": reference_current(vy_reference, -s * p.C_r)},
     }
 
 
@@ -326,7 +389,9 @@ def test_fit_recovers_amplifier():
         C_t=1e-12, C_Y=16.8e-12, Cc=16.5e-12, R1=1.5e6, C1=0.45e-12, R1x=60e3, C1x=0.4e-12,
         gm2=215e-6, Cm=0.47e-12, R2=730e3, C2=0.2e-12, Rg=830, Cg=13e-12, C_in=0.3e-12,
         gm=0.0, gds=0.0, Cgs=0.0, Cgd=0.0, Cgb=0.0, Csg=0.0, Csd=0.0, Css=0.0,
-        R_top=1.0, R_bot=1.0, Cff=0.0, Rff=1.0, C_top=0.0, C_tap=0.0, C_out=0.0)
+        R_top=1.0, R_bot=1.0, Cff=0.0, Rff=1.0, C_top=0.0, C_tap=0.0, C_out=0.0,
+        gmy_r=304e-6, gmd_r=-449e-6, f_ref_zero=-35e6, f_ref_pole=27e6, C_r=0.35e-12, C_ry=0.13e-12,
+        C_ru=0.21e-12, C_r1=16e-15)
     frequency = np.logspace(3, 8, 51)
     found, rms = fit.fit_amplifier(frequency, amplifier_runs(planted, frequency))
     print(f"amplifier fit, tail residual {rms:.2g}")
@@ -335,17 +400,32 @@ def test_fit_recovers_amplifier():
         assert value == pytest.approx(getattr(planted, name), rel=0.02), name
 
 
+def pass_matrix(frequency, p):
+    """The pass cell's 5x5 admittance matrix (gate, drain, source, VIN, cascode gate) of a parameter set."""
+    s = 2j * np.pi * np.asarray(frequency)
+    Y = np.zeros((len(s), 5, 5), complex)
+    gate_total = s * (p.Cgs + p.Cgd + p.Cgb + p.Cgv)
+    Y[:, 0] = np.stack([gate_total, -s * p.Cgd, -s * p.Cgs, -s * p.Cgv, 0 * s], axis=1)
+    Y[:, 1] = np.stack([p.gm - s * p.Cdg, p.gmc + p.gdsc + p.gds + s * p.Cdd, -(p.gm + p.gds + s * p.Cds),
+                        -(p.gdsc + s * p.Cdv), -(p.gmc + s * p.Cdc)], axis=1)
+    Y[:, 2] = np.stack([-(p.gm + s * p.Csg), -(p.gds + s * p.Csd), p.gm + p.gds + s * p.Css, -s * p.Csv,
+                        0 * s], axis=1)
+    Y[:, 4] = np.stack([0 * s, -s * p.Ccd, 0 * s, -s * p.Ccv, s * p.Ccc], axis=1)
+    return Y
+
+
+CASCODE = dict(gm=2.5e-3, gds=38e-6, Cgs=6.3e-12, Cgd=0.92e-12, Cgb=0.1e-12, Cgv=0.02e-12, Csg=4.8e-12,
+               Csd=1.45e-12, Csv=0.01e-12, Css=6.7e-12, gmc=2.6e-3, gdsc=46e-6, Cdg=2.3e-12, Cds=-0.5e-12,
+               Cdd=9.3e-12, Cdv=1.2e-12, Cdc=6.3e-12, Ccv=1.1e-12, Ccd=8.3e-12, Ccc=9.4e-12)
+
+
 def test_fit_recovers_pass_and_divider():
     frequency = np.logspace(3, 8, 51)
     s = 2j * np.pi * frequency
-    gm, gds, Cgs, Cgd, Cgb, Csg, Csd, Css = 2.5e-3, 38e-6, 6.3e-12, 0.92e-12, 0.1e-12, 4.8e-12, 1.45e-12, 6.7e-12
-    Y = np.zeros((len(frequency), 3, 3), complex)
-    Y[:, 0] = np.stack([s * (Cgs + Cgd + Cgb), -s * Cgd, -s * Cgs], axis=1)
-    Y[:, 2] = np.stack([-(gm + s * Csg), -(gds + s * Csd), gm + gds + s * Css], axis=1)
-    found = fit.fit_pass(frequency, Y)
+    found = fit.fit_pass(frequency, pass_matrix(frequency, simple_loop(**CASCODE)))
     print(f"pass fit: {found}")
-    for name, value in dict(gm=gm, gds=gds, Cgs=Cgs, Cgd=Cgd, Cgb=Cgb, Csg=Csg, Csd=Csd, Css=Css).items():
-        assert found[name] == pytest.approx(value, rel=1e-3)
+    for name, value in CASCODE.items():
+        assert found[name] == pytest.approx(value, rel=1e-3, abs=1e-18), name
 
     top = 1 / 12.6e3 + s * 9.8e-12 / (1 + s * 21e3 * 9.8e-12)
     D = np.zeros((len(frequency), 2, 2), complex)
@@ -357,6 +437,35 @@ def test_fit_recovers_pass_and_divider():
     for name, value in dict(R_top=12.6e3, R_bot=12.6e3, Cff=9.8e-12, Rff=21e3, C_top=0.05e-12,
                             C_tap=0.08e-12).items():
         assert found[name] == pytest.approx(value, rel=0.01)
+
+
+def test_fit_recovers_cascode_bias_and_reference():
+    frequency = np.logspace(3, 8, 51)
+    s = 2j * np.pi * frequency
+    R_cb, C_cb, track, f_track, G_cbv, C_cbv, C_cb_gate = 3e3, 150e-12, 0.9, 2e6, 1e-7, 0.2e-12, 0.5e-12
+    follow = track / R_cb / (1 + 1j * frequency / f_track)
+    cgate = (1 / R_cb + s * C_cb, 0 * s)
+    gate = (-follow, s * C_cb_gate)
+    vin = (-(G_cbv + s * C_cbv), 0 * s)
+    found = fit.fit_cascode_bias(frequency, cgate, gate, vin)
+    print(f"cascode bias fit: {found}")
+    planted = dict(R_cb=R_cb, C_cb=C_cb, track=track, f_track=f_track, G_cbv=G_cbv, C_cbv=C_cbv,
+                   C_cb_gate=C_cb_gate)
+    for name, value in planted.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+    # a level held at its cap does not follow the gate
+    found = fit.fit_cascode_bias(frequency, cgate, (0 * s, 0 * s), vin)
+    assert found["track"] == 0
+
+    R_ref, C_ref, G_rv, C_rv, f_rv, C_rvd = 10.3e3, 9.86e-12, 1e-12, 60e-15, 0.29e6, 0.3e-15
+    source = 1 / R_ref + s * C_ref
+    coupling = G_rv + s * C_rv / (1 + 1j * frequency / f_rv) + s * C_rvd
+    found = fit.fit_reference_source(frequency, source, -coupling)
+    print(f"reference fit: {found}")
+    planted = dict(R_ref=R_ref, C_ref=C_ref, G_rv=G_rv, C_rv=C_rv, f_rv=f_rv, C_rvd=C_rvd)
+    for name, value in planted.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
 
 
 # noise

@@ -15,19 +15,21 @@ Equations
 
 The amplifier has three nodes: the reference-side split node (``Vy``), the
 first-stage output (``V1``) and the gate (``V2``). ``u`` is the voltage at the
-amplifier's feedback input. These extend the node equations of section 7.3.5
-of the thesis "Development of an Area Optimized, EMC Robust Power Management for
-Automotive Impedance Monitoring", with the split node and the tail carried
-explicitly::
+amplifier's feedback input and ``Vr`` the voltage at its reference input. These
+extend the node equations of section 7.3.5 of the thesis "Development of an
+Area Optimized, EMC Robust Power Management for Automotive Impedance
+Monitoring", with the split node and the tail carried explicitly::
 
-    split:  (gY + s C_Y) Vy - s Cc V2            = gmy u
-    out1:   Y1(s) V1 - k gY Vy - s Cm V2         = gmd (1 - s/zd) M(s) u
+    split:  (gY + s C_Y) Vy - s Cc V2            = gmy u + gmy_r Vr
+    out1:   Y1(s) V1 - k gY Vy - s Cm V2         = gmd (1 - s/zd) M(s) u + R(s) Vr
     gate:   (1/R2 + s C2 + Yg(s) + s Cc) V2 - s Cc Vy + (gm2 - s Cm) V1
-              + s (Cgs + Cgd + Cgb) V2 - s Cgs Vout - s Cgd Vin = 0
+              + s (Cgs + Cgd + Cgb + Cgv + C_cb_gate) V2 - s Cgs Vout - s Cgd Vd
+              = s Cgv Vin
 
     Y1(s) = 1/R1 + s C1 + s C1x / (1 + s R1x C1x)
     Yg(s) = s Cg / (1 + s Rg Cg)
     M(s)  = 1 / (1 + s/pm)
+    R(s)  = gmd_r (1 - s/zr) / (1 + s/pr)
 
 The pair's signal enters in two places. ``gmy`` is the current that it drives
 into the split node, and ``gmd`` the current that reaches the first-stage output
@@ -49,26 +51,63 @@ feedback half, whose share the mirror subtracts::
     k    = g_b / gY - M(s) (Y_ta / gY) g_f / (g_f + Y_t)
 
 With equal halves and a still tail (``Y_t = 0``) this gives ``k = 1/2``, and with
-a source-side half three times longer ``k = 3/4``. The pass device, the divider
+a source-side half three times longer ``k = 3/4``. The follower, the divider
 and the load close the loop at the output and the tap::
 
     vout:  -(gm + s Csg) V2 + (gm + gds + s Css + Yff + s C_top + s C_L) Vout
-              - Yff Vtap = (gds + s Csd) Vin
+              - Yff Vtap - (gds + s Csd) Vd = s Csv Vin
     tap:   -Yff Vout + (Yff + 1/R_bot + s C_tap) Vtap = - s C_in u
 
     Yff = 1/R_top + s Cff / (1 + s Rff Cff)
 
 ``C_L`` holds the output capacitor, the 10 pF of the benches and the wire
-estimate on VOUT. The pass device's capacitances are not reciprocal, so its gate
+estimate on VOUT. The follower's capacitances are not reciprocal, so its gate
 row (``Cgs``, ``Cgd``, ``Cgb``) and its source row (``Csg``, ``Csd``, ``Css``)
-are read separately.
+are read separately. ``Cgv`` and ``Csv`` couple the gate and VOUT straight to
+VIN. They are zero on the schematic and hold the wiring of an extraction.
 
-The loop gain is read as the loop bench reads it. The amplifier input ``u`` is
-driven on its own and the loop gain is ``T = -Vtap/u``. The margins follow the
-loop bench's rules: the phase margin at the worse of the first and last falling
-unity crossings, and the gain margin where the lag first reaches 180 degrees
-above the first crossing. The rejection is ``-20 log10 |Vout/Vin|`` with the
-loop closed (``u = Vtap``).
+The follower's drain ``Vd`` is the cascode's source. VIN reaches it through the
+cascode's output conductance ``gdsc`` against the cascode's ``gmc`` (its body
+is on its source, so there is no body term), and the cascode's gate ``Vc``
+reaches it through ``gmc``. The cascode's gate-drain capacitance ``Ccv`` carries
+VIN onto ``Vc``, which the cascode bias holds through ``R_cb`` beside ``C_cb``.
+The bias's level follows the gate by ``F(s)`` until it reaches its cap::
+
+    drain:  (gm - s Cdg) V2 - (gm + gds + s Cds) Vout
+              + (gmc + gdsc + gds + s Cdd) Vd - (gmc + s Cdc) Vc = (gdsc + s Cdv) Vin
+    cgate:  -F(s)/R_cb V2 - s Ccd Vd + (1/R_cb + s C_cb + s Ccc) Vc
+              = (s Ccv + G_cbv + s C_cbv) Vin
+
+    F(s) = track / (1 + s/(2 pi f_track))
+
+The drain row is the pass cell's own row, read with every terminal held, so its
+capacitances need not match the gate and source rows. ``G_cbv`` and ``C_cbv``
+are the bias's own coupling from VIN.
+
+The reference input sits behind the soft start's follower, its 9.8 pF and the
+bench's 10 kohm, which hold it as ``R_ref`` beside ``C_ref``. The pair couples
+the split node, the feedback input and the first-stage output onto it, and the
+soft start couples VIN onto it through its ramp node, which follows VIN below
+``f_rv``::
+
+    ref:    -s C_ry Vy - s C_r1 V1 + (1/R_ref + s C_ref + s C_r) Vr
+              = s C_ru u + (G_rv + s C_rv / (1 + s/(2 pi f_rv)) + s C_rvd) Vin
+
+The reference input is the loop's other input, so VIN on ``Vr`` reaches VOUT
+with a gain of about 2, not reduced by the loop.
+
+The loop gain is read as the loop bench reads it, by double injection at the
+feedback input. ``Tv = -Vtap/u`` comes from ``u`` driven on its own. For ``Ti``
+a unit current enters the closed loop at the feedback input, and ``x`` is the
+part that enters the amplifier's input over the part that enters the tap. Then
+``T = (Tv - x)/(1 + (Tv + 2) x)``. ``Tv`` alone counts the current that the
+input capacitance carries from the source into the tap as loop gain. Above
+10 MHz that current exceeds what the loop returns, and ``Tv`` read 4.5 dB less
+gain margin than the bench at tt and 50 uA. The margins follow the loop bench's
+rules: the phase margin at the worse of the first and last falling unity
+crossings, and the gain margin where the lag first reaches 180 degrees above
+the first crossing. The rejection is ``-20 log10 |Vout/Vin|`` with the loop
+closed (``u = Vtap``).
 
 For reading, ``model.loop.pole_zero`` gives the closed forms. The
 gain-bandwidth is ``gm1/(k Cc)`` with ``gm1 = gmd + k gmy``, the dominant pole
@@ -86,11 +125,12 @@ path from the same equations:
 
 - the amplifier with its bias generator, referred to the feedback input;
 - the divider, at its free tap;
-- the pass device with its clamp, referred to its gate.
+- the pass device with its cascode and clamp, referred to its gate.
 
 The first two reach VOUT as a voltage in series with the amplifier's input, the
 third as the current ``(gm + s Csg)`` times its density. The reference's 10 kohm
-source resistor is noiseless, as in ``bench/noise.spice``. The total is
+source resistor is noiseless, as in ``bench/noise.spice``. The cascode bias and
+the soft start's follower add no noise in the model. The total is
 integrated from 10 Hz to 10 MHz with the density taken as a power law between
 points, as ngspice integrates its own.
 
@@ -108,12 +148,13 @@ The load step integrates the same node equations in time, with the pass
 device's drain current taken from its swept gate voltage, since its gm grows
 two hundredfold from 50 uA to 10 mA. The small-signal parts are those at 50 uA.
 The tail, the mirror's zero and the split node's frequency dependence are taken
-at their low-frequency values there.
+at their low-frequency values there. The cascode holds the follower's drain
+still, and the reference input is taken as still.
 
 Parameters
 ----------
 
-The bench runs three decks from ``model/decks`` through the corner's header and
+The bench runs four decks from ``model/decks`` through the corner's header and
 the simulated netlist, so that the drawn amplifier, clamp and pass device are
 read from their extraction. No parameter is typed in.
 
@@ -130,10 +171,25 @@ read from their extraction. No parameter is typed in.
    * - ``C_out``
      - output capacitor on a source
      - susceptance over frequency, 100 kHz to 10 MHz
-   * - ``gm``, ``gds`` and the six capacitances
-     - pass device and clamp at the row's load current plus the divider's, each
-       terminal on its own source, AC on each in turn
+   * - ``gm``, ``gds``, ``gmc``, ``gdsc`` and the capacitances of the gate,
+       source, drain and cascode gate rows
+     - pass cell and clamp at the row's load current plus the divider's, first
+       as a follower with the cascode's gate at the gate plus 0.2 V (at most
+       1.95 V), as ``bench/pass.spice`` biases it, then with each of the five
+       terminals held there on its own source and AC on each in turn
      - real parts at 1 kHz, capacitances from the susceptances
+   * - ``R_cb``, ``C_cb``, ``track``, ``f_track``, ``G_cbv``, ``C_cbv``,
+       ``C_cb_gate``
+     - cascode bias with the bias generator, gate held at the pass device's
+       gate voltage, output held where it settles on its own, AC on the output,
+       the gate and VIN in turn
+     - ``R_cb`` and the tracking at 1 kHz, capacitances from the susceptances,
+       ``f_track`` fitted where the level follows the gate
+   * - ``R_ref``, ``C_ref``, ``G_rv``, ``C_rv``, ``f_rv``, ``C_rvd``
+     - soft start running, its input behind the bench's 10 kohm, its output held
+       at 0.6 V, AC on the output and then on VIN
+     - ``R_ref`` at 1 kHz and ``C_ref`` from the susceptance, the VIN coupling
+       fitted up to 100 MHz
    * - ``R1``, ``C1``, ``R1x``, ``C1x``, ``gm2``, ``Cm``
      - amplifier with its bias, gate held at the pass device's gate voltage,
        feedback input trimmed until no current flows into the gate, test current
@@ -155,6 +211,14 @@ read from their extraction. No parameter is typed in.
    * - ``C_in``
      - feedback input driven
      - susceptance of the input
+   * - ``gmy_r``, ``gmd_r``, ``zr``, ``pr``, ``C_r``, ``C_ry``, ``C_ru``,
+       ``C_r1``
+     - the reference input held at 0.6 V in every run above, the current into
+       it recorded, and one more run with it driven and the first-stage output
+       shorted
+     - ``gmy_r`` and ``R(s)`` as for the feedback input, with the zero in either
+       half-plane; ``C_ry`` from the split node's run, then ``C_ru``, ``C_r`` and
+       ``C_r1`` from the runs that drive each
    * - noise densities
      - ``.noise`` of the amplifier with its gate free, the divider with its tap
        free and the pass device as a follower loaded by its current
@@ -163,8 +227,8 @@ read from their extraction. No parameter is typed in.
 
 The wiring capacitance between the blocks is read from the core's flat
 extraction, which the bench lists among its cells: the capacitance to VSS of
-each net of ``viel_core``, less what each block's own extraction carries on
-the ports joined to that net (9 fF on the gate, 118 fF on VOUT, 11 and 4 fF on
+each net of ``viel_core`` (``refss``, ``drain`` and ``cgate`` as well), less what
+each block's own extraction carries on the ports joined to that net (9 fF on the gate, 118 fF on VOUT, 11 and 4 fF on
 the two feedback nets in the CI run of commit dc44915). The bench prints each fitted parameter, the amplifier fit's
 error against its own runs at 1 MHz (``amp_fit_*_error_pct``) and the tail
 fit's residual, so that you can see how well the equations hold at each corner.
@@ -176,11 +240,15 @@ You can run the bench at one corner and load with::
 
     signoff sim signoff/viel.toml model --corner ss_hot --samples 0 --at iload=10m
 
-It takes 9 to 20 s on one core, most of it in the three transistor decks. The
+It takes 8 to 20 s on one core, most of it in the three transistor decks. The
 figures of the rows are ``psrr_1m_error_db`` (model_agreement, the magnitude of
 the model's rejection at 1 MHz less the transistors') and ``noise_uvrms`` (the
-output_noise stretch row, the model's). Every prediction is printed as
-``NAME_model`` beside ``NAME_transistors`` where a deck gives one. The load
+output_noise stretch row, the model's). ``gm_error_db`` is the model's gain
+margin less the loop bench's, with its sign. Every prediction is printed as
+``NAME_model`` beside ``NAME_transistors`` where a deck gives one.
+``cgate_pass_v`` and ``cgate_bias_v`` are the cascode gate's level in the pass
+cell's run and where the cascode bias sets it, so that you can see whether the
+two agree. The load
 step's transistor figure comes from the ``load_step`` bench, which takes about
 20 s at one corner, so the model bench does not run it. A failed simulation,
 a missing output file, an unreadable number or a failing value of a transistor
@@ -190,9 +258,11 @@ Results
 -------
 
 The figures below come from one run of the bench at each corner and load with
-``signoff sim`` outside CI, with the amplifier, clamp and pass device simulated
-from their extraction and the bias generator, divider and output capacitor as
-schematic. Rejection is in dB, margins in degrees and dB, noise in uVrms.
+``signoff sim ... --schematic`` outside CI, with every block simulated from its
+schematic. The cascode bias in these runs was a behavioural cell that holds the
+cascode's gate 0.2 V above the gate, at most 1.95 V, behind 3 kohm with 150 pF
+to ground, so the cascode's gate follows the gate at 50 uA and sits at its cap
+at 10 mA. Rejection is in dB, margins in degrees and dB, noise in uVrms.
 
 .. list-table:: Rejection, model against transistors
    :header-rows: 1
@@ -204,53 +274,53 @@ schematic. Rejection is in dB, margins in degrees and dB, noise in uVrms.
      - 10 MHz, model
      - 10 MHz, transistors
    * - tt, 50 uA
-     - 36.85
-     - 37.05
-     - 0.20
-     - 38.80
-     - 38.44
+     - 56.12
+     - 56.13
+     - 0.01
+     - 71.35
+     - 71.20
    * - tt, 10 mA
-     - 39.64
-     - 39.74
-     - 0.10
-     - 29.85
-     - 29.74
-   * - ss_cold, 50 uA
-     - 36.17
-     - 36.33
-     - 0.16
-     - 38.45
-     - 37.95
-   * - ss_cold, 10 mA
-     - 37.92
-     - 37.97
+     - 55.32
+     - 55.37
      - 0.05
-     - 29.88
-     - 29.47
+     - 55.32
+     - 55.20
+   * - ss_cold, 50 uA
+     - 57.32
+     - 57.17
+     - 0.15
+     - 70.32
+     - 70.09
+   * - ss_cold, 10 mA
+     - 49.07
+     - 49.06
+     - 0.00
+     - 47.52
+     - 47.44
    * - ss_hot, 50 uA
-     - 34.52
-     - 34.70
-     - 0.18
-     - 39.43
-     - 38.92
+     - 57.25
+     - 57.24
+     - 0.01
+     - 67.84
+     - 67.70
    * - ss_hot, 10 mA
-     - 36.36
-     - 36.44
+     - 49.53
+     - 49.61
      - 0.08
-     - 27.72
-     - 26.86
+     - 46.99
+     - 46.66
    * - ff_hot, 50 uA
-     - 37.07
-     - 37.32
-     - 0.25
-     - 38.81
-     - 38.45
+     - 54.51
+     - 54.54
+     - 0.03
+     - 71.86
+     - 71.67
    * - ff_hot, 10 mA
-     - 40.73
-     - 40.87
-     - 0.14
-     - 29.07
-     - 29.00
+     - 55.94
+     - 56.01
+     - 0.07
+     - 58.59
+     - 58.38
 
 .. list-table:: Margins and output noise, model against transistors
    :header-rows: 1
@@ -258,43 +328,52 @@ schematic. Rejection is in dB, margins in degrees and dB, noise in uVrms.
    * - Corner, load
      - Phase margin
      - Gain margin
+     - gm_error_db
      - Noise
    * - tt, 50 uA
-     - 69.7 / 71.1
-     - 17.4 / 18.6
-     - 47.3 / 46.8
+     - 67.0 / 67.1
+     - 22.9 / 23.3
+     - -0.42
+     - 46.9 / 47.5
    * - tt, 10 mA
-     - 91.6 / 93.2
-     - 13.6 / 12.8
-     - 51.8 / 51.2
+     - 91.4 / 91.6
+     - 18.3 / 18.8
+     - -0.51
+     - 47.5 / 49.6
    * - ss_cold, 50 uA
-     - 75.1 / 76.2
-     - 18.7 / 19.7
-     - 40.9 / 40.6
+     - 72.3 / 72.4
+     - 24.5 / 24.9
+     - -0.43
+     - 40.6 / 41.2
    * - ss_cold, 10 mA
-     - 93.4 / 94.6
-     - 13.9 / 13.2
-     - 45.9 / 45.6
+     - 93.3 / 93.5
+     - 18.9 / 19.4
+     - -0.42
+     - 40.0 / 42.1
    * - ss_hot, 50 uA
-     - 67.4 / 68.3
-     - 18.5 / 19.4
-     - 49.3 / 49.0
+     - 64.0 / 64.0
+     - 23.8 / 24.2
+     - -0.44
+     - 49.3 / 50.0
    * - ss_hot, 10 mA
-     - 92.2 / 93.4
-     - 14.7 / 14.3
-     - 56.4 / 56.3
+     - 91.6 / 91.8
+     - 18.8 / 19.4
+     - -0.61
+     - 50.7 / 53.3
    * - ff_hot, 50 uA
-     - 64.6 / 66.2
-     - 16.2 / 17.5
-     - 54.9 / 54.1
+     - 62.1 / 62.1
+     - 20.9 / 21.2
+     - -0.33
+     - 54.4 / 55.1
    * - ff_hot, 10 mA
-     - 89.6 / 91.6
-     - 13.4 / 12.8
-     - 59.0 / 58.0
+     - 89.5 / 89.7
+     - 18.0 / 18.7
+     - -0.64
+     - 54.8 / 56.9
 
 The load step and the offset do not depend on the row's load. The load step's
 transistor figure is the ``load_step`` bench's with 10 pF, run once at each
-corner with ``signoff sim``.
+corner with ``signoff sim ... --schematic``.
 
 .. list-table:: Load step, offset and the fitted split-length figures
    :header-rows: 1
@@ -307,33 +386,33 @@ corner with ``signoff sim``.
      - gm1/(k Cc)
      - Zero
    * - tt
-     - 87.8 mV
-     - 88.2 mV
-     - 7.8 mV
-     - 0.956
-     - 1.60 MHz
-     - 16.2 MHz
+     - 85.5 mV
+     - 87.0 mV
+     - 7.9 mV
+     - 0.955
+     - 1.66 MHz
+     - 16.8 MHz
    * - ss_cold
-     - 81.2 mV
-     - 81.2 mV
+     - 80.6 mV
+     - 81.3 mV
      - 8.2 mV
-     - 0.958
-     - 1.31 MHz
-     - 11.8 MHz
+     - 0.957
+     - 1.36 MHz
+     - 12.2 MHz
    * - ss_hot
-     - 114.1 mV
-     - 113.8 mV
+     - 111.8 mV
+     - 113.3 mV
      - 7.6 mV
-     - 0.943
-     - 1.28 MHz
-     - 11.9 MHz
+     - 0.944
+     - 1.32 MHz
+     - 12.3 MHz
    * - ff_hot
+     - 94.3 mV
      - 97.5 mV
-     - 98.1 mV
      - 7.6 mV
-     - 0.950
-     - 1.93 MHz
-     - 21.4 MHz
+     - 0.951
+     - 2.00 MHz
+     - 22.3 MHz
 
 The tail moves little. At tt it follows the split node by about 6 %, and the
 fit gives it a conductance to ground of 240 to 290 uS over the corners with a
@@ -346,23 +425,30 @@ source-side half comes out 17 to 23 times weaker than the drain-side half, so
 Where the model and the transistors differ
 ------------------------------------------
 
-The model's rejection at 1 MHz lies 0.05 to 0.25 dB below the transistors'
-at every corner and load, so model_agreement is met with a wide margin. The
-remaining error is the amplifier fit's, which misses its own runs by about
-3.5 % (gate held) and 1 to 2 % (gate driven) at 1 MHz. In a check at tt and
-50 uA with the amplifier's measured responses in place of its equations, the
-rejection at 1 MHz matched the transistors to 0.01 dB.
+The model's rejection at 1 MHz lies within 0.15 dB of the transistors' at
+every corner and load, so model_agreement is met with a wide margin. The
+amplifier fit misses its own runs by 0.7 to 0.9 % (gate held) and 1.0 to 2.0 %
+(gate driven) at 1 MHz. The rejection at 10 MHz reads 0.1 to 0.35 dB high.
 
-The phase margin reads 0.9 to 2.0 degrees low. The gain margin at 50 uA reads
-0.9 to 1.3 dB low and at 10 mA 0.3 to 0.8 dB high. At 10 mA it is set by the
-local loop through ``Cc`` near 15 to 20 MHz, above the 3 MHz band in which the
-tail is fitted, so the split node's poles there are only approximate. The
-rejection at 10 MHz follows the same band and reads up to 0.9 dB high at 10 mA.
+With the cascode in, VIN reaches VOUT mostly through the reference input at
+50 uA. VIN moves the soft start's ramp node, the soft start's follower passes
+it onto the reference input, and the loop copies the reference input to VOUT
+with a gain of about 2. With the reference input held, the model read 65.5 dB
+at tt and 50 uA against 56.1 dB on the transistors. A first fit of the
+coupling as a plain capacitance read 64.5 dB, because above the ramp node's
+corner near 0.3 MHz the coupled current stops rising with frequency. At 10 mA
+the cascode's own path is of a similar size, and with the reference input held
+the model read 58.8 dB at tt against 55.4 dB.
 
-The model's noise lies 0.1 to 0.9 uV above the noise bench. The amplifier's
-noise is referred to its input with its gate free, which is exact for a linear
-amplifier. The pass device's noise is referred to its gate in a follower, and
-it is 1 to 6 uV of the total. The small excess was not traced further.
+The gain margin reads 0.3 to 0.7 dB low and the phase margin within 0.25
+degrees. The reference input's impedance takes 1.2 dB of gain margin at tt and
+50 uA and 0.3 dB at 10 mA. Before the loop gain was read by double injection,
+the model's gain margin read 4.5 dB low at tt and 50 uA, as described under
+Equations.
+
+The model's noise lies 0.6 to 0.8 uV below the noise bench at 50 uA and 2.1 to
+2.7 uV below it at 10 mA. The model leaves out the cascode bias and the soft
+start's follower. The shortfall was not traced further.
 
 The offset has no transistor figure in this bench. It holds the pair's and the
 mirror's threshold mismatch only. The dc rows with 30 mismatch samples also

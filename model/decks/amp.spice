@@ -2,10 +2,10 @@ VIEL model block: error amplifier with its bias
 .param gate_op=1.6
 
 * held case: the gate on a source, the feedback input trimmed so that no current flows into it
+* The reference input is held as well. Its source impedance enters the model on its own.
 vaux vaux_source 0 {vaux}
 rvaux vaux_source vaux 1
-vref vref_source 0 0.6
-rref vref_source vref 10k
+vref vref 0 dc 0.6 ac 0
 xbias vaux 0 vaux 0 ibn pgate ngate viel_bias
 xamp vaux 0 ibn vref inn gate viel_erramp
 vgate gate 0 dc {gate_op} ac 0
@@ -60,7 +60,7 @@ end
 * first-stage output free: current into it, gate held
 alter @iout1[acmag] = 1
 ac dec 10 1k 100meg
-wrdata amp_out1_free.txt v(xamp.out1) i(vgate)
+wrdata amp_out1_free.txt v(xamp.out1) i(vgate) v(xamp.splitr) i(vref)
 alter @iout1[acmag] = 0
 
 * first-stage output free: gate driven, inputs held
@@ -85,16 +85,20 @@ alter @idiode[acmag] = 0
 alter cshort 1
 alter @vinject[acmag] = 1
 ac dec 10 1k 100meg
-wrdata amp_input_short.txt i(vshort) v(xamp.splitr) i(vgate)
+wrdata amp_input_short.txt i(vshort) v(xamp.splitr) i(vgate) i(vref)
 alter @vinject[acmag] = 0
 alter @vgate[acmag] = 1
 ac dec 10 1k 100meg
-wrdata amp_gate_short.txt i(vshort) v(xamp.splitr) i(vgate)
+wrdata amp_gate_short.txt i(vshort) v(xamp.splitr) i(vgate) i(vref)
 alter @vgate[acmag] = 0
 alter @isplit[acmag] = 1
 ac dec 10 1k 100meg
-wrdata amp_split_short.txt i(vshort) v(xamp.splitr) i(vgate) v(xamp.tail)
+wrdata amp_split_short.txt i(vshort) v(xamp.splitr) i(vgate) v(xamp.tail) i(vref)
 alter @isplit[acmag] = 0
+alter @vref[acmag] = 1
+ac dec 10 1k 100meg
+wrdata amp_reference_short.txt i(vshort) v(xamp.splitr) i(vgate) i(vref)
+alter @vref[acmag] = 0
 
 * noise referred to the feedback input
 noise v(gate_n) vinject_n dec 20 10 10meg
