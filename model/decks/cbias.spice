@@ -12,10 +12,13 @@ xbias vaux 0 vaux 0 ibn pgate ngate viel_bias
 rbias vaux ibn 100k
 
 * cascode bias: its output free, and held at the same level
+* The free copy has a reference input of its own, since its floor device would couple VIN
+* onto VREF a second time.
 vgate gate 0 dc {gate_op} ac 0
 vcgate cgate 0 dc 1.8 ac 0
-xcbias vaux vin 0 vref pgate vaux 0 gate cgate viel_cbias
-xcbias_f vaux vin 0 vref pgate vaux 0 gate cgate_f viel_cbias
+xcbias vaux vin 0 vref pgate ngate 0 gate cgate viel_cbias
+rref_f vref_source vref_f 10k
+xcbias_f vaux vin 0 vref_f pgate ngate 0 gate cgate_f viel_cbias
 
 * soft start running, the reference input held at VREF behind the bench's 10 kohm
 vrefss refss 0 dc 0.6 ac 0

@@ -13,11 +13,18 @@ vsource vout 0 dc {vout_op} ac 0
 xpass vin cgate drain gate vout 0 viel_pass
 xclamp gate vout 0 viel_clamp
 
+* cascode bias for the follower and sweep cases, from an enabled bias generator
+vaux vaux_source 0 {vaux}
+rvaux vaux_source vaux 1
+vref vref_source 0 0.6
+rref vref_source vref 10k
+xbias vaux 0 vaux 0 ibn pgate ngate viel_bias
+rbias vaux ibn 100k
+
 * follower case: the output carries the pass current alone
-* The cascode's gate sits where the cascode bias holds it, 0.2 V above the gate and at most 1.95 V.
 vvin_f vin_f 0 dc {vdd}
 vgate_f gate_f 0 dc 1.6 ac 1
-bcgate_f cgate_f 0 v = min(v(gate_f) + 0.2, 1.95)
+xcbias_f vaux vin_f 0 vref pgate ngate 0 gate_f cgate_f viel_cbias
 iload_f vout_f 0 {pass_current}
 xpass_f vin_f cgate_f drain_f gate_f vout_f 0 viel_pass
 xclamp_f gate_f vout_f 0 viel_clamp
@@ -25,7 +32,7 @@ xclamp_f gate_f vout_f 0 viel_clamp
 * sweep case: the output held, the cascode's drain free
 vvin_s vin_s 0 dc {vdd}
 vgate_s gate_s 0 dc 1.6
-bcgate_s cgate_s 0 v = min(v(gate_s) + 0.2, 1.95)
+xcbias_s vaux vin_s 0 vref pgate ngate 0 gate_s cgate_s viel_cbias
 vsource_s vout_s 0 dc {vout_op}
 xpass_s vin_s cgate_s drain_s gate_s vout_s 0 viel_pass
 xclamp_s gate_s vout_s 0 viel_clamp
