@@ -364,7 +364,8 @@ def main():
     for name in ("gmy", "gmd", "f_mirror", "f_pair_zero", "g_a", "g_b", "g_t", "C_Y", "Cc", "R1", "C1", "gm2",
                  "Cm", "R2", "C2", "Rg", "Cg", "C_in", "gmy_r", "gmd_r", "f_ref_zero", "f_ref_pole", "C_r",
                  "C_ry", "C_ru", "C_r1", "R_ref", "C_ref", "gm", "gds", "Cgs", "Cgd", "gmc", "gdsc",
-                 "Cdd", "Ccv", "Ccd", "R_cb", "C_cb", "track", "R_top", "R_bot", "Cff", "Rff", "C_out"):
+                 "Cdd", "Ccv", "Ccd", "R_cb", "C_cb", "track", "f_track", "C_cb_gate", "R_top", "R_bot", "Cff",
+                 "Rff", "C_out"):
         print(f"param_{name} = {getattr(parameters, name):.6g}")
     print(f"model_seconds = {time.monotonic() - started:.1f}")
 

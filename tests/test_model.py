@@ -625,6 +625,40 @@ def test_transistor_deck_takes_row_load():
     assert f".include {ROOT / 'cir' / 'viel.spice'}" in lines
 
 
+BIAS_LINES = ("ibn", "pgate", "ngate")
+# the noise runs have a VAUX of their own, vaux_n
+ENABLED = {"en_a": ("vaux", "vaux_n"), "en_ab": ("0",), "run_b": ("0",)}
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "model" / "decks").glob("*.spice")))
+def test_deck_instances_match_cells(deck):
+    # read the ports of every cell
+    cells = {}
+    for path in sorted((ROOT / "cir").glob("*.spice")):
+        cells.update(bench.subcircuits(path.read_text()))
+
+    # connect each instance of a cell by its port names
+    instances = []
+    for line in (ROOT / "model" / "decks" / deck).read_text().splitlines():
+        words = line.split()
+        if len(words) < 2 or not words[0].lower().startswith("x") or words[-1].lower() not in cells:
+            continue
+        ports = cells[words[-1].lower()][0]
+        print(f"{deck}: {words[0]} {words[-1]}, {len(words) - 2} nets for {len(ports)} ports")
+        assert len(words) - 2 == len(ports), f"{words[0]} does not match {words[-1]}({' '.join(ports)})"
+        instances.append((words[0], words[-1].lower(), dict(zip(ports, words[1:-1]))))
+    assert instances, f"{deck} instantiates no cell of cir/"
+
+    # check that bias lines come from a bias generator and that every cell is enabled
+    lines = {port: {nets[port] for _, cell, nets in instances if cell == "viel_bias"} for port in BIAS_LINES}
+    for name, cell, nets in instances:
+        for port, net in nets.items():
+            if port in BIAS_LINES and cell != "viel_bias":
+                assert net in lines[port], f"{name}: {port} on {net}, no bias generator drives it"
+            if port in ENABLED:
+                assert net in ENABLED[port], f"{name}: {port} on {net}, not enabled"
+
+
 def test_wire_between_blocks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join([
