@@ -70,8 +70,11 @@ The follower's drain ``Vd`` is the cascode's source. VIN reaches it through the
 cascode's output conductance ``gdsc`` against the cascode's ``gmc`` (its body
 is on its source, so there is no body term), and the cascode's gate ``Vc``
 reaches it through ``gmc``. The cascode's gate-drain capacitance ``Ccv`` carries
-VIN onto ``Vc``, which the cascode bias holds through ``R_cb`` beside ``C_cb``.
-The bias's level follows the gate by ``F(s)`` until it reaches its cap::
+VIN onto ``Vc``, which the cascode bias holds. The bias copies the gate through
+matched natives, lifts the copy by 0.10 to 0.19 V and drives ``Vc`` from two
+native followers with about 100 pF of thick MOS capacitor to VSS. For small
+signals that is the followers' ``R_cb`` beside ``C_cb``, towards a level that
+follows the gate by ``F(s)``::
 
     drain:  (gm - s Cdg) V2 - (gm + gds + s Cds) Vout
               + (gmc + gdsc + gds + s Cdd) Vd - (gmc + s Cdc) Vc = (gdsc + s Cdv) Vin
@@ -82,13 +85,17 @@ The bias's level follows the gate by ``F(s)`` until it reaches its cap::
 
 The drain row is the pass cell's own row, read with every terminal held, so its
 capacitances need not match the gate and source rows. ``G_cbv`` and ``C_cbv``
-are the bias's own coupling from VIN.
+are the bias's own coupling from VIN, through the floor device whose drain is on
+VIN. ``R_cb`` is 13.6 to 18.4 kohm over the corners, so ``Vc`` is held by the
+capacitor from about 100 kHz up.
 
 The reference input sits behind the soft start's follower, its 9.8 pF and the
 bench's 10 kohm, which hold it as ``R_ref`` beside ``C_ref``. The pair couples
 the split node, the feedback input and the first-stage output onto it, and the
 soft start couples VIN onto it through its ramp node, which follows VIN below
-``f_rv``::
+``f_rv``. The cascode bias's floor device has its drain on VIN and its gate on
+VREF, so it couples VIN onto VREF, which the soft start's follower passes on.
+That path is capacitive and enters ``C_rvd``::
 
     ref:    -s C_ry Vy - s C_r1 V1 + (1/R_ref + s C_ref + s C_r) Vr
               = s C_ru u + (G_rv + s C_rv / (1 + s/(2 pi f_rv)) + s C_rvd) Vin
@@ -128,9 +135,11 @@ path from the same equations:
 - the pass device with its cascode and clamp, referred to its gate.
 
 The first two reach VOUT as a voltage in series with the amplifier's input, the
-third as the current ``(gm + s Csg)`` times its density. The reference's 10 kohm
-source resistor is noiseless, as in ``bench/noise.spice``. The cascode bias and
-the soft start's follower add no noise in the model. The total is
+third as the current ``(gm + s Csg)`` times its density. The pass device's run
+has the cascode bias on the cascode's gate, so the bias's noise that reaches
+VOUT through the cascode is counted in the third. The reference's 10 kohm
+source resistor is noiseless, as in ``bench/noise.spice``. The soft start's
+follower adds no noise in the model. The total is
 integrated from 10 Hz to 10 MHz with the density taken as a power law between
 points, as ngspice integrates its own.
 
@@ -174,20 +183,23 @@ read from their extraction. No parameter is typed in.
    * - ``gm``, ``gds``, ``gmc``, ``gdsc`` and the capacitances of the gate,
        source, drain and cascode gate rows
      - pass cell and clamp at the row's load current plus the divider's, first
-       as a follower with the cascode's gate at the gate plus 0.2 V (at most
-       1.95 V), as ``bench/pass.spice`` biases it, then with each of the five
-       terminals held there on its own source and AC on each in turn
+       as a follower with the cascode's gate on ``viel_cbias`` fed by an
+       enabled ``viel_bias``, as in the core, then with each of the five
+       terminals held where the follower settled, on its own source, and AC on
+       each in turn
      - real parts at 1 kHz, capacitances from the susceptances
    * - ``R_cb``, ``C_cb``, ``track``, ``f_track``, ``G_cbv``, ``C_cbv``,
        ``C_cb_gate``
-     - cascode bias with the bias generator, gate held at the pass device's
-       gate voltage, output held where it settles on its own, AC on the output,
-       the gate and VIN in turn
-     - ``R_cb`` and the tracking at 1 kHz, capacitances from the susceptances,
-       ``f_track`` fitted where the level follows the gate
+     - ``viel_cbias`` with an enabled ``viel_bias``, its gate input held at the
+       pass device's gate voltage, a free copy on a VREF of its own to find its
+       output level, then its output held there, AC on the output, the gate
+       and VIN in turn
+     - ``R_cb`` and ``track`` at 1 kHz, ``C_cb`` and the couplings from the
+       susceptances, ``f_track`` as one pole fitted up to 100 MHz
    * - ``R_ref``, ``C_ref``, ``G_rv``, ``C_rv``, ``f_rv``, ``C_rvd``
-     - soft start running, its input behind the bench's 10 kohm, its output held
-       at 0.6 V, AC on the output and then on VIN
+     - the same run: soft start running, VREF behind the bench's 10 kohm with
+       the held ``viel_cbias`` on it, the soft start's output held at 0.6 V, AC
+       on the output and then on VIN
      - ``R_ref`` at 1 kHz and ``C_ref`` from the susceptance, the VIN coupling
        fitted up to 100 MHz
    * - ``R1``, ``C1``, ``R1x``, ``C1x``, ``gm2``, ``Cm``
@@ -240,29 +252,35 @@ You can run the bench at one corner and load with::
 
     signoff sim signoff/viel.toml model --corner ss_hot --samples 0 --at iload=10m
 
-It takes 8 to 20 s on one core, most of it in the three transistor decks. The
-figures of the rows are ``psrr_1m_error_db`` (model_agreement, the magnitude of
-the model's rejection at 1 MHz less the transistors') and ``noise_uvrms`` (the
-output_noise stretch row, the model's). ``gm_error_db`` is the model's gain
-margin less the loop bench's, with its sign. Every prediction is printed as
-``NAME_model`` beside ``NAME_transistors`` where a deck gives one.
-``cgate_pass_v`` and ``cgate_bias_v`` are the cascode gate's level in the pass
-cell's run and where the cascode bias sets it, so that you can see whether the
-two agree. The load
-step's transistor figure comes from the ``load_step`` bench, which takes about
-20 s at one corner, so the model bench does not run it. A failed simulation,
-a missing output file, an unreadable number or a failing value of a transistor
-deck makes the bench exit non-zero.
+It takes 20 to 40 s for each load on one core, most of it in the three
+transistor decks. The figures of the rows are ``psrr_1m_error_db``
+(model_agreement, the magnitude of the model's rejection at 1 MHz less the
+transistors') and ``noise_uvrms`` (the output_noise stretch row, the model's).
+``gm_error_db`` is the model's gain margin less the loop bench's, with its
+sign. Every prediction is printed as ``NAME_model`` beside ``NAME_transistors``
+where a deck gives one. ``cgate_pass_v`` and ``cgate_bias_v`` are the cascode
+gate's level in the pass cell's run and where the cascode bias sets it in its
+own run, so that you can see whether the two agree. The load step's transistor
+figure comes from the ``load_step`` bench, which takes about 20 s at one
+corner, so the model bench does not run it. A failed simulation, a missing
+output file, an unreadable number or a failing value of a transistor deck makes
+the bench exit non-zero.
+
+``tests/test_model.py`` checks that every deck in ``model/decks`` connects each
+cell of ``cir/`` by its own port list, with its bias lines on those of a bias
+generator and every cell enabled.
 
 Results
 -------
 
-The figures below come from one run of the bench at each corner and load with
-``signoff sim ... --schematic`` outside CI, with every block simulated from its
-schematic. The cascode bias in these runs was a behavioural cell that holds the
-cascode's gate 0.2 V above the gate, at most 1.95 V, behind 3 kohm with 150 pF
-to ground, so the cascode's gate follows the gate at 50 uA and sits at its cap
-at 10 mA. Rejection is in dB, margins in degrees and dB, noise in uVrms.
+The figures below come from one run of the bench at each corner, both loads,
+with::
+
+    signoff sim signoff/viel.toml model --corner CORNER --schematic --out DIR
+
+outside CI, with every block simulated from its schematic and the cascode bias
+from ``cir/viel_cbias.spice``. Rejection is in dB, margins in degrees and dB,
+noise in uVrms.
 
 .. list-table:: Rejection, model against transistors
    :header-rows: 1
@@ -274,53 +292,53 @@ at 10 mA. Rejection is in dB, margins in degrees and dB, noise in uVrms.
      - 10 MHz, model
      - 10 MHz, transistors
    * - tt, 50 uA
-     - 56.12
-     - 56.13
-     - 0.01
-     - 71.35
-     - 71.20
-   * - tt, 10 mA
-     - 55.32
-     - 55.37
-     - 0.05
-     - 55.32
-     - 55.20
-   * - ss_cold, 50 uA
-     - 57.32
-     - 57.17
-     - 0.15
-     - 70.32
-     - 70.09
-   * - ss_cold, 10 mA
-     - 49.07
-     - 49.06
-     - 0.00
-     - 47.52
-     - 47.44
-   * - ss_hot, 50 uA
-     - 57.25
-     - 57.24
-     - 0.01
-     - 67.84
-     - 67.70
-   * - ss_hot, 10 mA
-     - 49.53
-     - 49.61
-     - 0.08
-     - 46.99
-     - 46.66
-   * - ff_hot, 50 uA
-     - 54.51
-     - 54.54
-     - 0.03
-     - 71.86
-     - 71.67
-   * - ff_hot, 10 mA
-     - 55.94
-     - 56.01
+     - 54.75
+     - 54.68
      - 0.07
-     - 58.59
-     - 58.38
+     - 70.90
+     - 70.61
+   * - tt, 10 mA
+     - 53.52
+     - 53.47
+     - 0.05
+     - 53.39
+     - 53.15
+   * - ss_cold, 50 uA
+     - 55.15
+     - 55.01
+     - 0.14
+     - 69.34
+     - 69.09
+   * - ss_cold, 10 mA
+     - 50.37
+     - 50.30
+     - 0.07
+     - 49.57
+     - 49.35
+   * - ss_hot, 50 uA
+     - 55.47
+     - 55.40
+     - 0.07
+     - 67.74
+     - 67.51
+   * - ss_hot, 10 mA
+     - 48.99
+     - 48.87
+     - 0.12
+     - 46.88
+     - 46.34
+   * - ff_hot, 50 uA
+     - 53.55
+     - 53.46
+     - 0.09
+     - 71.81
+     - 71.48
+   * - ff_hot, 10 mA
+     - 54.33
+     - 54.27
+     - 0.06
+     - 55.29
+     - 54.95
 
 .. list-table:: Margins and output noise, model against transistors
    :header-rows: 1
@@ -331,45 +349,88 @@ at 10 mA. Rejection is in dB, margins in degrees and dB, noise in uVrms.
      - gm_error_db
      - Noise
    * - tt, 50 uA
-     - 67.0 / 67.1
-     - 22.9 / 23.3
-     - -0.42
-     - 46.9 / 47.5
+     - 67.5 / 67.6
+     - 23.0 / 23.4
+     - -0.41
+     - 46.6 / 47.2
    * - tt, 10 mA
-     - 91.4 / 91.6
+     - 91.0 / 91.2
      - 18.3 / 18.8
      - -0.51
-     - 47.5 / 49.6
+     - 47.6 / 49.6
    * - ss_cold, 50 uA
-     - 72.3 / 72.4
-     - 24.5 / 24.9
+     - 72.8 / 72.9
+     - 24.6 / 25.0
      - -0.43
-     - 40.6 / 41.2
+     - 40.2 / 40.8
    * - ss_cold, 10 mA
-     - 93.3 / 93.5
-     - 18.9 / 19.4
-     - -0.42
-     - 40.0 / 42.1
-   * - ss_hot, 50 uA
-     - 64.0 / 64.0
-     - 23.8 / 24.2
+     - 92.3 / 92.6
+     - 18.5 / 19.0
      - -0.44
-     - 49.3 / 50.0
+     - 41.4 / 43.5
+   * - ss_hot, 50 uA
+     - 64.6 / 64.6
+     - 23.8 / 24.3
+     - -0.43
+     - 49.0 / 49.7
    * - ss_hot, 10 mA
-     - 91.6 / 91.8
-     - 18.8 / 19.4
-     - -0.61
-     - 50.7 / 53.3
+     - 91.0 / 91.2
+     - 18.7 / 19.3
+     - -0.63
+     - 51.3 / 53.9
    * - ff_hot, 50 uA
-     - 62.1 / 62.1
+     - 62.5 / 62.4
      - 20.9 / 21.2
      - -0.33
-     - 54.4 / 55.1
+     - 54.2 / 54.8
    * - ff_hot, 10 mA
-     - 89.5 / 89.7
-     - 18.0 / 18.7
+     - 89.2 / 89.5
+     - 18.1 / 18.7
      - -0.64
-     - 54.8 / 56.9
+     - 54.7 / 56.8
+
+The cascode bias's parameters barely move with the load, so the table gives
+them at 50 uA. The shift is the cascode gate's level above the gate in the pass
+cell's run, at 50 uA and at 10 mA.
+
+.. list-table:: Cascode bias as fitted
+   :header-rows: 1
+
+   * - Corner
+     - ``R_cb``
+     - ``C_cb``
+     - ``track``
+     - ``f_track``
+     - ``C_cb_gate``
+     - Shift
+   * - tt
+     - 15.3 kohm
+     - 100.8 pF
+     - 0.974
+     - 5.3 MHz
+     - 34 fF
+     - 0.142 / 0.137 V
+   * - ss_cold
+     - 17.1 kohm
+     - 101.3 pF
+     - 0.975
+     - 3.9 MHz
+     - 33 fF
+     - 0.102 / 0.098 V
+   * - ss_hot
+     - 18.4 kohm
+     - 100.5 pF
+     - 0.975
+     - 3.2 MHz
+     - 36 fF
+     - 0.165 / 0.158 V
+   * - ff_hot
+     - 13.7 kohm
+     - 100.2 pF
+     - 0.972
+     - 7.1 MHz
+     - 35 fF
+     - 0.190 / 0.182 V
 
 The load step and the offset do not depend on the row's load. The load step's
 transistor figure is the ``load_step`` bench's with 10 pF, run once at each
@@ -386,29 +447,29 @@ corner with ``signoff sim ... --schematic``.
      - gm1/(k Cc)
      - Zero
    * - tt
-     - 85.5 mV
-     - 87.0 mV
+     - 85.4 mV
+     - 87.1 mV
      - 7.9 mV
      - 0.955
      - 1.66 MHz
      - 16.8 MHz
    * - ss_cold
-     - 80.6 mV
-     - 81.3 mV
+     - 79.5 mV
+     - 81.1 mV
      - 8.2 mV
      - 0.957
      - 1.36 MHz
      - 12.2 MHz
    * - ss_hot
-     - 111.8 mV
-     - 113.3 mV
+     - 111.7 mV
+     - 113.9 mV
      - 7.6 mV
      - 0.944
      - 1.32 MHz
      - 12.3 MHz
    * - ff_hot
      - 94.3 mV
-     - 97.5 mV
+     - 97.7 mV
      - 7.6 mV
      - 0.951
      - 2.00 MHz
@@ -418,37 +479,45 @@ The tail moves little. At tt it follows the split node by about 6 %, and the
 fit gives it a conductance to ground of 240 to 290 uS over the corners with a
 capacitance near zero. The lower halves' own transconductance, which the tail
 equations leave out, is what holds it, and the fit takes it into ``g_t``. The
-source-side half comes out 17 to 23 times weaker than the drain-side half, so
+source-side half comes out 17 to 22 times weaker than the drain-side half, so
 94 to 96 % of the ``Cc`` current reaches the first-stage output, more than the
 7/8 that a still tail with a length ratio of seven would give.
 
 Where the model and the transistors differ
 ------------------------------------------
 
-The model's rejection at 1 MHz lies within 0.15 dB of the transistors' at
+The model's rejection at 1 MHz lies within 0.14 dB of the transistors' at
 every corner and load, so model_agreement is met with a wide margin. The
 amplifier fit misses its own runs by 0.7 to 0.9 % (gate held) and 1.0 to 2.0 %
-(gate driven) at 1 MHz. The rejection at 10 MHz reads 0.1 to 0.35 dB high.
+(gate driven) at 1 MHz. The rejection at 10 MHz reads 0.2 to 0.55 dB high.
 
 With the cascode in, VIN reaches VOUT mostly through the reference input at
-50 uA. VIN moves the soft start's ramp node, the soft start's follower passes
-it onto the reference input, and the loop copies the reference input to VOUT
-with a gain of about 2. With the reference input held, the model read 65.5 dB
-at tt and 50 uA against 56.1 dB on the transistors. A first fit of the
-coupling as a plain capacitance read 64.5 dB, because above the ramp node's
-corner near 0.3 MHz the coupled current stops rising with frequency. At 10 mA
-the cascode's own path is of a similar size, and with the reference input held
-the model read 58.8 dB at tt against 55.4 dB.
+50 uA. VIN moves the soft start's ramp node and, through the cascode bias's
+floor device, VREF. The soft start's follower passes both onto the reference
+input, and the loop copies the reference input to VOUT with a gain of about 2.
+With the reference input held, the model reads 59.8 to 63.4 dB at 50 uA, 4 to
+10 dB above the transistors, and 50.2 to 60.6 dB at 10 mA. The floor device's
+share alone is 0.8 dB at tt and 50 uA, read by moving the bias's VREF to a
+separate source in the bias run. A first version of the bias run had a second,
+free copy of the bias on the same VREF, which coupled VIN twice and read the
+rejection 0.8 dB low at tt and 50 uA.
 
-The gain margin reads 0.3 to 0.7 dB low and the phase margin within 0.25
-degrees. The reference input's impedance takes 1.2 dB of gain margin at tt and
-50 uA and 0.3 dB at 10 mA. Before the loop gain was read by double injection,
-the model's gain margin read 4.5 dB low at tt and 50 uA, as described under
-Equations.
+The cascode bias's source impedance matters as much as the cascode itself.
+With the bias's output left open, the model reads 31.3 dB at tt and 50 uA,
+and with ``Ccv`` set to zero it reads 0.4 to 2.5 dB more over the corners. The
+bias's tracking of the gate changes the rejection by at most 0.02 dB and the
+gain margin by at most 0.01 dB, so one pole is enough for ``F(s)``, although
+at tt it takes 3 degrees more lag at 1 MHz than the bias run shows.
 
-The model's noise lies 0.6 to 0.8 uV below the noise bench at 50 uA and 2.1 to
-2.7 uV below it at 10 mA. The model leaves out the cascode bias and the soft
-start's follower. The shortfall was not traced further.
+The gain margin reads 0.33 to 0.64 dB low and the phase margin within 0.25
+degrees. The reference input's impedance takes 1.1 to 1.3 dB of gain margin at
+50 uA and 0.2 to 0.4 dB at 10 mA. Before the loop gain was read by double
+injection, the model's gain margin read 4.5 dB low at tt and 50 uA, as
+described under Equations.
+
+The model's noise lies 0.5 to 0.7 uV below the noise bench at 50 uA and 2.0 to
+2.6 uV below it at 10 mA. The model leaves out the soft start's follower. The
+shortfall was not traced further.
 
 The offset has no transistor figure in this bench. It holds the pair's and the
 mirror's threshold mismatch only. The dc rows with 30 mismatch samples also
