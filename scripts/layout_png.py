@@ -7,7 +7,7 @@ import sys
 import klayout.lay as lay
 
 CELLS = ["viel_erramp", "viel_clamp", "viel_pass", "viel_bias", "viel_divider", "viel_outcap",
-         "viel_enable", "viel_vinok", "viel_softstart", "viel_discharge", "viel"]
+         "viel_enable", "viel_vinok", "viel_softstart", "viel_discharge", "viel_cbias", "viel"]
 SIDE = 800
 
 
