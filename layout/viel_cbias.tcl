@@ -53,8 +53,10 @@ set native_w 10
 set native_l 4
 set follower_l 0.9
 set unit_w 20
+set half_unit_w 10
 set unit_l 4
-set lift_w 8
+set replica_w 5
+set lift_w 4
 set lift_l 8
 set clear_w 0.42
 set clear_l 0.5
@@ -71,12 +73,12 @@ set cap_fingers 22
 set cap_w 27.28
 set cap_l 20
 
-# Draw the 440 um resistor as one snake of 46 fingers of 10.16 um, which Magic extracts
-# as 439.8 um. Keep the finger length on a 10 nm step: an odd 5 nm step draws the
-# bends differently and extracts about 3 um longer.
+# Draw the 780 um resistor as one snake of 82 fingers of 10.08 um, which Magic extracts
+# as 780.3 um, about 0.52 um less than drawn at every bend. Keep the finger length on
+# a 10 nm step: an odd 5 nm step draws the bends differently and extracts about 3 um longer.
 set resistor_w 1
-set resistor_fingers 46
-set resistor_finger_l 10.16
+set resistor_fingers 82
+set resistor_finger_l 10.08
 
 # drawing rules and output
 # The thick-oxide marker reaches 0.185 um past the taps, so the rings start that far in.
@@ -100,7 +102,9 @@ set nfet sky130_fd_pr__nfet_g5v0d10v5
 set pfet sky130_fd_pr__pfet_g5v0d10v5
 set cell(native) [draw::device $native w $native_w l $native_l nf 1 topc 1 botc 0 guard 0]
 set cell(follower) [draw::device $native w $native_w l $follower_l nf 1 topc 1 botc 0 guard 0]
+set cell(replica) [draw::device $native w $replica_w l $follower_l nf 1 topc 1 botc 0 guard 0]
 set cell(unit) [draw::device $nfet w $unit_w l $unit_l nf 1 topc 1 botc 0 guard 0]
+set cell(half_unit) [draw::device $nfet w $half_unit_w l $unit_l nf 1 topc 1 botc 0 guard 0]
 set cell(lift) [draw::device $pfet w $lift_w l $lift_l nf 1 topc 1 botc 0 guard 0]
 set cell(clear) [draw::device $nfet w $clear_w l $clear_l nf 1 topc 1 botc 0 guard 0]
 set cell(hold_diode) [draw::device $nfet w $hold_w l $hold_diode_l nf 1 topc 1 botc 0 guard 0]
@@ -113,11 +117,11 @@ set cell(snake) [draw::device sky130_fd_pr__res_high_po_0p35 w $resistor_w wmax 
     l $resistor_finger_l nx $resistor_fingers snake 1 guard 0]
 
 # measure channels and gate contacts
-foreach kind {native follower} {
+foreach kind {native follower replica} {
     set channel($kind) [draw::extent $cell($kind) mvnnfet]
     set contact($kind) [draw::extent $cell($kind) polycont]
 }
-foreach kind {unit clear hold_diode hold_switch} {
+foreach kind {unit half_unit clear hold_diode hold_switch} {
     set channel($kind) [draw::extent $cell($kind) mvnmos]
     set contact($kind) [draw::extent $cell($kind) polycont]
 }
@@ -154,8 +158,8 @@ set track(cgate) [expr {$row_bottom + 9.78}]
 
 # place the devices from the right end, where the pass device's gate comes in
 # Columns run right to left: pins for cgate, gate and en_ab, the off-state pair,
-# the mirror units, the gate copy pair, the follower trio, the clear switch, the
-# resistor, the lift source and the floor device.
+# the mirror units, the gate copy pair, the follower trio and the clear switch. The
+# lift source, the floor device and the resistor follow from pgate's column.
 puts "viel_cbias: placing the device row"
 set x [expr {$inner_right - $clearance - 0.3}]
 set column(cgate) $x
@@ -174,10 +178,10 @@ set hold_diode_x [expr {$x - $half}]
 set x [expr {$x - 2 * $half - 1.0}]
 
 # mirror units on their side, two columns of two with the gates facing each other
-# The lower pair (xmk1, xmk2) drains into copy, the upper pair (xmk3, xmk4) into
-# cgate, each on the drain strip under its own track. The sources reach the ring
-# through a riser at each outer end. The facing gate contacts stand 0.37 um apart
-# under a metal 1 slab that also carries ngate down to its pin.
+# The lower pair (xmk1, xmk2, half units) drains into copy, the upper pair (xmk3,
+# xmk4) into cgate, each on the drain strip under its own track. The sources reach
+# the ring through a riser at each outer end. The facing gate contacts stand 0.37 um
+# apart under a metal 1 slab that also carries ngate down to its pin.
 set riser(right) $x
 set unit_right [expr {$x - 0.45 - ([lindex $channel(unit) 3] + 0.29)}]
 set unit_left [expr {$unit_right - 2 * ([lindex $channel(unit) 3] + 0.16) - 0.77}]
@@ -205,14 +209,11 @@ set x [expr {$follower_x(xmo1) - $follower_half - 1.0}]
 # clear switch xmx
 set half [expr {($clear_l + 2 * $strip) / 2.0}]
 set clear_x [expr {$x - $half}]
-set x [expr {$x - 2 * $half - 0.8}]
-
-# resistor
-set snake_width [expr {[lindex $snake_box 2] - [lindex $snake_box 0]}]
-set snake_x [expr {$x - [lindex $snake_box 2]}]
-set x [expr {$x - $snake_width - 1.0}]
 
 # lift source xms1 in its own n-well, the n-tap on the left, pgate down on the right
+# Keep pgate at the column that the core is routed to. The row between the lift
+# source and the clear switch is left open.
+set x 305.86
 set column(pgate) $x
 set lift_half [expr {($lift_l + 2 * $strip) / 2.0}]
 set lift_well_right [expr {$x - 0.6}]
@@ -228,20 +229,29 @@ set floor_x [expr {$column(vref) - 0.6 - $native_half}]
 set column(vaux) [expr {$floor_x - $native_half - $pin_pitch}]
 set group_left [expr {$column(vaux) - 1.0}]
 
+# resistor, left of the floor device
+set snake_x [expr {$group_left - 1.0 - [lindex $snake_box 2]}]
+
 # draw the mirror units and join their gates on ngate
 puts "viel_cbias: drawing the mirror units"
-set half_length [expr {$unit_w / 2.0}]
-foreach level {lower upper} net {copy cgate} {
+# The half units stand in by half the difference in width, so that all four gate
+# contacts line up under the slab.
+foreach level {lower upper} net {copy cgate} kind {half_unit unit} width [list $half_unit_w $unit_w] {
     set y $unit_y($level)
-    place_turned $cell(unit) 90 $unit_left $y
-    place_turned $cell(unit) 270 $unit_right $y
-    foreach x [list [expr {$unit_left - $half_length / 2.0}] [expr {$unit_left + $half_length / 2.0}] \
-            [expr {$unit_right - $half_length / 2.0}] [expr {$unit_right + $half_length / 2.0}]] {
+    set half_length [expr {$width / 2.0}]
+    set inset [expr {[lindex $contact(unit) 1] - [lindex $contact($kind) 1]}]
+    set left [expr {$unit_left + $inset}]
+    set right [expr {$unit_right - $inset}]
+    place_turned $cell($kind) 90 $left $y
+    place_turned $cell($kind) 270 $right $y
+    foreach x [list [expr {$left - $half_length / 2.0}] [expr {$left + $half_length / 2.0}] \
+            [expr {$right - $half_length / 2.0}] [expr {$right + $half_length / 2.0}]] {
         draw::via 1 $x $track($net)
     }
+    set drain_end($net) [expr {$right + $half_length / 2.0}]
     set source_y [expr {$y - $unit_l / 2.0 - 0.145}]
-    draw::hwire m1 [expr {$riser(left) - 0.115}] [expr {$unit_left - $half_length + 0.5}] $source_y 0.23
-    draw::hwire m1 [expr {$unit_right + $half_length - 0.5}] [expr {$riser(right) + 0.115}] $source_y 0.23
+    draw::hwire m1 [expr {$riser(left) - 0.115}] [expr {$left - $half_length + 0.5}] $source_y 0.23
+    draw::hwire m1 [expr {$right + $half_length - 0.5}] [expr {$riser(right) + 0.115}] $source_y 0.23
 }
 foreach side {left right} {
     draw::vwire m1 $riser($side) [expr {$edge + $ring / 2.0}] [expr {$unit_y(upper) - $unit_l / 2.0 - 0.145 + 0.115}] 0.23
@@ -273,16 +283,21 @@ draw::vwire m1 $copy_x(xmf1) [expr {$track(gate) - 0.13}] [expr {$native_gate_y 
 draw::via 1 $copy_x(xmf1) $track(gate)
 
 # draw the follower trio: xmo1 and xmo2 from vaux to cgate on lift, xmf3 a diode from top to mid
+# The narrower xmf3 shares the others' top edge and gate line, its drain reaching down to top.
 set offsets [draw::strips $follower_l 1]
 set half_gate [expr {$follower_l / 2.0 - 0.02}]
 lassign $offsets drain source
+set replica_drain [expr {$follower_x(xmf3) + $drain}]
 foreach name {xmo1 xmf3 xmo2} {
-    set gate_y [draw::place_device $cell(follower) $channel(follower) $contact(follower) $follower_x($name) $row_bottom]
     if {$name eq "xmf3"} {
-        diode_tie [expr {$follower_x($name) + $drain}] $follower_x($name) $half_gate $native_top $gate_y
-        draw::via 1 [expr {$follower_x($name) + $drain}] $track(top)
+        set replica_bottom [expr {$native_top - $replica_w}]
+        set gate_y [draw::place_device $cell(replica) $channel(replica) $contact(replica) $follower_x($name) $replica_bottom]
+        diode_tie $replica_drain $follower_x($name) $half_gate $native_top $gate_y
+        draw::vwire m1 $replica_drain [expr {$track(top) - 0.13}] [expr {$replica_bottom + 0.1}] 0.23
+        draw::via 1 $replica_drain $track(top)
         draw::via 1 [expr {$follower_x($name) + $source}] $track(mid)
     } else {
+        set gate_y [draw::place_device $cell(follower) $channel(follower) $contact(follower) $follower_x($name) $row_bottom]
         draw::via 1 [expr {$follower_x($name) + $drain}] $track(vaux)
         draw::via 1 [expr {$follower_x($name) + $source}] $track(cgate)
         draw::vwire m1 $follower_x($name) [expr {$track(lift) - 0.13}] [expr {$gate_y + 0.115}] 0.23
@@ -349,11 +364,11 @@ draw::via 1 $lift_end $track(lift)
 draw::via 1 $top_end $track(top)
 
 # run the tracks between their end points
-set span(top) [list $top_end [expr {$follower_x(xmf3) - $follower_half}]]
-set span(lift) [list [expr {$lift_x + $lift_half}] $follower_x(xmo2)]
+set span(top) [list $top_end $replica_drain]
+set span(lift) [list $lift_end $follower_x(xmo2)]
 set span(vaux) [list $column(vaux) $copy_x(xmf1)]
 set span(cgate) [list $floor_x $column(cgate)]
-set span(copy) [list $copy_x(xmf2) [expr {$unit_right + $half_length / 2.0}]]
+set span(copy) [list $copy_x(xmf2) $drain_end(copy)]
 set span(mid) [list [expr {$follower_x(xmf3)}] $copy_x(xmf2)]
 set span(gate) [list $copy_x(xmf1) $column(gate)]
 set span(en_ab) [list $clear_x $column(en_ab)]
