@@ -35,7 +35,7 @@ xmh1 cgate cgate hold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 p
 xmh2 hold en_ab vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, as wide as the diode
 
 * capacitor to VSS, about 100 pF: thick PMOS in accumulation, wells on VSS
-* Thick oxide, because cgate reaches 1.97 V. To VOUT it would carry VIN's ripple from the
+* Thick oxide, because cgate reaches 1.93 V at ff_hot. To VOUT it would carry VIN's ripple from the
 * cascode's gate-drain capacitance straight into the output (29 dB worst against 35 dB).
 xc1 vss cgate vss vss sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=5 ad=14.5 as=17.4 pd=121 ps=145
 xc2 vss cgate vss vss sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=5 ad=14.5 as=17.4 pd=121 ps=145
