@@ -3,18 +3,21 @@
 VIEL is a capless linear regulator hard macro on SKY130. It makes a clean 1.2 V rail from the 1.8 V input rail for the clock and receiver analog of an optical-link transceiver, at 50 uA to 10 mA, and it rejects input-rail ripple by at least 30 dB at 1 MHz. An nfet_01v8_lvt source follower in a deep n-well passes the load current, and a two-stage error amplifier on the 3.3 V auxiliary rail drives its gate. The amplifier is compensated indirectly: the compensation capacitor returns the gate signal to the split node of a split-length PMOS input pair, which gives a left-half-plane zero and keeps the gate a low-impedance node near 1 MHz.
 
 ```
- VAUX ──┬───────────────┐
-        │               │
-   ┌────┴────┐  ibn ┌───┴────────────┐ gate  ┌──────────┐
-   │  bias   ├─────►│ error amplifier├──┬───►│   pass   │◄── VIN
-   │ beta    │      │ split-length   │  │    │ lvt NMOS │
-   │ mult.   │      │ PMOS pair, Cc  │  │    │ in DNW   │
-   └─────────┘      └──▲───────▲─────┘  └────┤  clamp   │
-           VREF 0.6 V ─┘       │ fb          └────┬─────┘
-                               │                  │ VOUT ──┬── 200 pF MIM
-                               │             ┌────┴────┐   │
-                               └─────────────┤ divider ├───┘
-                                             └─────────┘       VSS
+ VAUX ──┬───────────────┬──────────────────────┐
+        │               │                      │
+   ┌────┴────┐  ibn ┌───┴────────────┐   ┌─────┴──────┐ cgate ┌──────────┐
+   │  bias   ├─────►│ error amplifier│   │ cascode    ├──────►│ cascode  │◄── VIN
+   │ beta    │      │ split-length   │   │ bias, copy │       │ lvt NMOS │
+   │ mult.   │      │ PMOS pair, Cc  │   │ and lift,  │       ├──────────┤
+   └─────────┘      └──▲───────▲───┬─┘   │ 100 pF     │       │   pass   │
+                       │       │   │     └─────▲──────┘       │ lvt NMOS │
+           VREF 0.6 V ─┘    fb │   │ gate      │              │ in DNW   │
+                               │   └───────────┴─────────────►│  clamp   │
+                               │                              └────┬─────┘
+                               │                                   │ VOUT ──┬── 200 pF MIM
+                               │                              ┌────┴────┐   │
+                               └──────────────────────────────┤ divider ├───┘
+                                                              └─────────┘       VSS
 ```
 
 An enable input (EN) switches the regulator on and off. It starts only once VIN is present, ramps its reference over a few microseconds so that VOUT rises without overshoot in either supply order, and discharges VOUT while off. The macro is drawn whole: the ten blocks, the wiring between them and the pins, 517.7 by 381.1 um (0.197 mm²), most of it the output capacitor. It comes with a LEF abstract.

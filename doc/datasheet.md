@@ -5,18 +5,21 @@ VIEL is a capless linear regulator hard macro on SKY130. It makes a clean 1.2 V 
 The load current flows through an nfet_01v8_lvt source follower that sits in a deep n-well tied to VOUT. A two-stage error amplifier on the 3.3 V auxiliary rail drives its gate. The amplifier is compensated indirectly. Its compensation capacitor Cc (16 pF) returns the gate signal to the split node of a split-length PMOS input pair instead of to the input pair's gates. That gives a left-half-plane zero and keeps the gate a low-impedance node near 1 MHz, where a plain Miller capacitor would leave the gate weak and let VIN ripple through the follower's drain-gate capacitance. A 24 kohm divider with a 9.8 pF feedforward capacitor closes the loop, and a 226 pF MIM capacitor on VOUT (at least 200 pF at every corner) is part of the macro. An enable input switches it on and off. It starts only with VIN present, ramps its reference so that VOUT rises without overshoot, and discharges VOUT while off. The macro is drawn whole, 517.7 by 381.1 um, and comes with a LEF abstract.
 
 ```
- VAUX ──┬───────────────┐
-        │               │
-   ┌────┴────┐  ibn ┌───┴────────────┐ gate  ┌──────────┐
-   │  bias   ├─────►│ error amplifier├──┬───►│   pass   │◄── VIN
-   │ beta    │      │ split-length   │  │    │ lvt NMOS │
-   │ mult.   │      │ PMOS pair, Cc  │  │    │ in DNW   │
-   └─────────┘      └──▲───────▲─────┘  └────┤  clamp   │
-           VREF 0.6 V ─┘       │ fb          └────┬─────┘
-                               │                  │ VOUT ──┬── 200 pF MIM
-                               │             ┌────┴────┐   │
-                               └─────────────┤ divider ├───┘
-                                             └─────────┘       VSS
+ VAUX ──┬───────────────┬──────────────────────┐
+        │               │                      │
+   ┌────┴────┐  ibn ┌───┴────────────┐   ┌─────┴──────┐ cgate ┌──────────┐
+   │  bias   ├─────►│ error amplifier│   │ cascode    ├──────►│ cascode  │◄── VIN
+   │ beta    │      │ split-length   │   │ bias, copy │       │ lvt NMOS │
+   │ mult.   │      │ PMOS pair, Cc  │   │ and lift,  │       ├──────────┤
+   └─────────┘      └──▲───────▲───┬─┘   │ 100 pF     │       │   pass   │
+                       │       │   │     └─────▲──────┘       │ lvt NMOS │
+           VREF 0.6 V ─┘    fb │   │ gate      │              │ in DNW   │
+                               │   └───────────┴─────────────►│  clamp   │
+                               │                              └────┬─────┘
+                               │                                   │ VOUT ──┬── 200 pF MIM
+                               │                              ┌────┴────┐   │
+                               └──────────────────────────────┤ divider ├───┘
+                                                              └─────────┘       VSS
 ```
 
 | Block | Contents |
