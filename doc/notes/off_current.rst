@@ -41,7 +41,37 @@ current on the extracted macro.
      - 264.1 nA
 
 The limits are 1 uA at tt and 5 uA at ff_hot. The pass device's 3 mm of
-lvt channel at zero gate-source voltage is nearly all of it.
+lvt channel at zero gate-source voltage is nearly all of it. The table was
+read before the cascode was added.
+
+Cascode bias
+------------
+
+The cascode bias was read the same way, with the cascode in place, on the
+schematic. It holds the cascode's gate near one threshold through a diode
+and a switch while off, and its floor device from VIN, gated by VREF, feeds
+that diode until the gate has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode bias, off
+     - tt
+     - ff_hot
+   * - from VAUX, after an EN cycle
+     - 4.8 nA
+     - 62.4 nA
+   * - from VIN, after an EN cycle
+     - 0.002 nA
+     - 8.4 nA
+   * - from VIN, before EN first rises
+     - 40.6 nA
+     - 66.8 nA
+
+Its budget is 0.1 uA at tt. With the cascode the pass device's drain sits
+near the held gate and not at VIN, so the pass device leaks less, and the
+whole off current of the same run is 0.045 uA at tt and 0.31 uA at ff_hot,
+most of it the cascode bias's floor before EN first rises.
 
 A first cut that left the bias line free
 ----------------------------------------
