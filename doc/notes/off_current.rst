@@ -70,8 +70,9 @@ that diode until the gate has settled.
 
 Its budget is 0.1 uA at tt. With the cascode the pass device's drain sits
 near the held gate and not at VIN, so the pass device leaks less, and the
-whole off current of the same run is 0.045 uA at tt and 0.31 uA at ff_hot,
-most of it the cascode bias's floor before EN first rises.
+whole off current of the same run is 0.045 uA at tt, nearly all of it the
+cascode bias before EN first rises, and 0.31 uA at ff_hot, of which the
+cascode bias takes 0.13 uA.
 
 A first cut that left the bias line free
 ----------------------------------------
