@@ -11,12 +11,12 @@ set gds build/layout/viel_core.gds
 
 # read the drawn blocks
 puts "viel_core: reading the blocks"
-foreach cell {viel_bias viel_erramp viel_pass viel_clamp viel_divider viel_outcap viel_enable viel_vinok viel_softstart viel_discharge} {
+foreach cell {viel_bias viel_erramp viel_pass viel_clamp viel_divider viel_outcap viel_enable viel_vinok viel_softstart viel_discharge viel_cbias} {
     gds read build/layout/$cell.gds
 }
 set bias [draw::outline viel_bias {vaux vss en_a en_ab ibn pgate ngate}]
 set amp [draw::outline viel_erramp {vaux vss ibn inp inn out}]
-set pass [draw::outline viel_pass {vin gate vout vss}]
+set pass [draw::outline viel_pass {vin cgate drain gate vout vss}]
 set clamp [draw::outline viel_clamp {gate vout vss}]
 set divider [draw::outline viel_divider {vout fb vss}]
 set outcap [draw::outline viel_outcap {vout vss}]
@@ -24,6 +24,7 @@ set enable [draw::outline viel_enable {en vin vaux vss ok en_a en_ab run_b}]
 set vinok [draw::outline viel_vinok {vin vaux vss vref pgate en_a en_ab ok}]
 set softstart [draw::outline viel_softstart {vin vss vref refss ngate run_b}]
 set discharge [draw::outline viel_discharge {gate vout vss run_b}]
+set cbias [draw::outline viel_cbias {vaux vin vss vref pgate ngate en_ab gate cgate}]
 load viel_core
 select top cell
 select clear
@@ -70,32 +71,56 @@ set amp_x [expr {$column_right + 18.0}]
 set amp_at [place_block viel_erramp $amp $amp_x $row_y]
 
 # place the pass device beside the amplifier's gate, flipped so that VIN lies at the bottom
-# edge and VOUT faces the output capacitor; the clamp sits above it
+# edge, under the cascode, and VOUT faces the output capacitor
+# It stands on the bottom edge, under the input strap, because with the cascode it is taller
+# than the row.
 set pass_x [expr {[dict get $amp_at right] + 2 * $gap}]
-set pass_at [place_block viel_pass $pass $pass_x $row_y 1]
-set clamp_x [expr {[lindex [dict get $pass_at vout] 0] - 10.0}]
-set clamp_at [place_block viel_clamp $clamp $clamp_x [expr {[dict get $pass_at top] + 2 * $gap}]]
+set pass_at [place_block viel_pass $pass $pass_x 0 1]
 
-# place the output capacitor over the whole row
-set core_top [expr {max([dict get $divider_at top], [dict get $bias_at top], [dict get $amp_at top], [dict get $clamp_at top])}]
-set outcap_y [expr {$core_top + 2 * $gap}]
+# place the clamp and the discharge above the amplifier's right end, over a ground rail and
+# the output's via stacks
+set clamp_rail [expr {[dict get $amp_at top] + 2.0}]
+set clamp_vout [expr {$clamp_rail + 1.0}]
+set clamp_x [expr {[dict get $amp_at right] - 20.0}]
+set clamp_at [place_block viel_clamp $clamp $clamp_x [expr {$clamp_vout + 1.5}]]
+
+# place the output capacitor over the whole row, clear of the pass device's output vias
+# The pass device's top edge runs on beneath the capacitor's straps, which carry no plate.
+set core_top [expr {max([dict get $divider_at top], [dict get $bias_at top], [dict get $amp_at top])}]
+set outcap_y [expr {max($core_top + 2 * $gap, [lindex [dict get $pass_at vout] 1] + 1.5)}]
+set outcap_y [expr {round($outcap_y * 200) / 200.0}]
 set outcap_at [place_block viel_outcap $outcap 0 $outcap_y]
 set right_edge [expr {max([dict get $pass_at right], [dict get $outcap_at right]) + 1.0}]
 
-# gate: straight across on metal 2 to the pass device's gate trunk, and up to the clamp
+# gate: across on metal 2 to a metal 3 riser in the gap, which climbs past the cascode to the
+# pass device's gate trunk, the clamp and the capacitor's lower edge
 puts "viel_core: wiring the gate"
 lassign [dict get $amp_at out] gate_x gate_y
 lassign [dict get $pass_at gate] trunk_x trunk_y
-draw::hwire m2 [expr {$gate_x - 0.15}] [expr {$trunk_x + 0.2}] $gate_y 1.0
-draw::via 1 $trunk_x $gate_y
 set riser [expr {$gate_x + $gap}]
+set riser_turn [expr {$outcap_y - 3.0}]
+draw::hwire m2 [expr {$gate_x - 0.15}] [expr {$riser + 0.5}] $gate_y 1.0
 lassign [dict get $clamp_at gate] clamp_gate_x clamp_gate_y
 set clamp_land [expr {$clamp_gate_y + 2.0}]
 draw::via 2 $riser $gate_y
-draw::vwire m3 $riser $gate_y $clamp_land 1.0
-draw::hwire m3 [expr {$riser - 0.5}] [expr {$clamp_gate_x + 0.5}] $clamp_land 1.0
+draw::vwire m3 $riser $gate_y [expr {$riser_turn + 0.5}] 1.0
+draw::via 2 $riser $riser_turn
+draw::via 2 $riser $trunk_y
+draw::hwire m2 [expr {$riser - 0.5}] [expr {$trunk_x + 0.2}] $trunk_y 1.0
+draw::via 1 $trunk_x $trunk_y
+draw::hwire m3 [expr {$riser + 0.5}] [expr {$clamp_gate_x - 0.5}] $clamp_land 1.0
 draw::via 2 $clamp_gate_x $clamp_land
 draw::vwire m2 $clamp_gate_x [expr {$clamp_gate_y - 0.15}] $clamp_land 0.5
+
+# cascode gate: from its trunk on metal 2 to a metal 3 riser beside the gate's, up to the
+# capacitor's lower edge
+lassign [dict get $pass_at cgate] cascode_x cascode_y
+set cgate_riser [expr {$riser + 3.0}]
+draw::via 1 $cascode_x $cascode_y
+draw::hwire m2 [expr {$cgate_riser - 0.25}] [expr {$cascode_x + 0.2}] $cascode_y 0.6
+draw::via 2 $cgate_riser $cascode_y
+draw::vwire m3 $cgate_riser [expr {$cascode_y - 0.3}] [expr {$riser_turn + 0.3}] 0.6
+draw::via 2 $cgate_riser $riser_turn
 
 # input rail: metal 5 from the bottom edge over the pass device's VIN bus
 puts "viel_core: wiring the rails"
@@ -104,20 +129,33 @@ lassign [dict get $pass_at vin] vin_x vin_y
 set bus_x0 [expr {[dict get $pass_at left] + 6.0}]
 set bus_x1 [expr {[dict get $pass_at right] - 8.0}]
 draw::via_area {2 3 4} $bus_x0 [expr {$vin_y - 1.1}] $bus_x1 [expr {$vin_y + 1.1}]
-draw::rect m5 $pass_left 0 $right_edge [expr {$vin_y + 1.5}]
+draw::rect m5 $pass_left 0 $right_edge [expr {max($vin_y + 1.5, $strap)}]
 
-# output: metal 5 from the pass device's VOUT bus to the output capacitor and the right edge
+# output: metal 5 from the pass device's VOUT bus to the output capacitor and the right edge,
+# reaching back over the clamp and the discharge
+# The stack stops 0.2 um short of the bus's upper edge to keep its metal 3 0.4 um from the
+# capacitor's wide ground strap (met3.3d).
 lassign [dict get $pass_at vout] vout_x vout_y
-draw::via_area {2 3 4} $bus_x0 [expr {$vout_y - 1.1}] $bus_x1 [expr {$vout_y + 1.1}]
-draw::rect m5 $pass_left [expr {$vout_y - 1.5}] $right_edge [expr {$outcap_y + 2.0}]
-draw::via_area 4 $pass_left [expr {$outcap_y + 0.2}] [expr {[dict get $outcap_at right] - 2.0}] [expr {$outcap_y + 1.8}]
+draw::via_area {2 3 4} $bus_x0 [expr {$vout_y - 1.1}] $bus_x1 [expr {$vout_y + 0.9}]
+set vout_left [expr {$clamp_x - 2.0}]
+draw::rect m5 $vout_left [expr {$clamp_rail - 1.0}] $right_edge [expr {$outcap_y + 2.0}]
+draw::via_area 4 $vout_left [expr {$outcap_y + 0.2}] [expr {[dict get $outcap_at right] - 2.0}] [expr {$outcap_y + 1.8}]
 
-# clamp to the output bus and to the pass device's guard ring
+# ground rail from the pass device's guard ring, left along the amplifier's top edge
+set ring_left [expr {[dict get $pass_at left] + 0.425}]
+draw::hwire m1 [expr {$clamp_x - 0.5}] [expr {$ring_left + 0.2}] $clamp_rail 0.4
+
+# clamp to the output strap and the ground rail
 lassign [dict get $clamp_at vout] x y
-draw::vwire m2 $x [expr {$vout_y + 1.0}] [expr {$y + 0.15}] 0.5
+draw::vwire m2 $x [expr {$clamp_vout - 0.25}] [expr {$y + 0.15}] 0.5
+stack {2 3 4} $x $clamp_vout
 lassign [dict get $clamp_at vss] x y
-lassign [dict get $pass_at vss] ring_x ring_y
-draw::vwire m1 $x [expr {$ring_y - 0.15}] [expr {$y + 0.15}] 0.3
+draw::vwire m1 $x [expr {$clamp_rail - 0.2}] [expr {$y + 0.15}] 0.3
+
+# label the cascode's source in the core, so that benches can probe it
+lassign [dict get $pass_at drain] x y
+draw::rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+label drain c m2
 
 # ground: metal 5 along the bottom edge and up the left edge to the output capacitor's plate
 set left_strap [expr {$strap / 2.0}]
@@ -293,26 +331,52 @@ draw::via {2 3} $vin_riser $lane_top
 draw::rect m3 [expr {$vin_riser - 0.3}] [expr {$lane_top - 0.3}] [expr {$vin_riser + 0.3}] [expr {$lane_top + 0.3}]
 from_below vin $vin_riser [expr {$lane_top - 0.25}]
 
-# discharge beside the clamp: gate from the clamp's landing, VOUT from the output bus, ground
-# from the pass device's guard ring, run_b up to its track
+# discharge beside the clamp: gate from the clamp's landing, VOUT from the output strap,
+# ground from the rail, run_b up to its track
 puts "viel_core: placing the discharge"
 set discharge_at [place_block viel_discharge $discharge [expr {[dict get $clamp_at right] + 5.0}] [dict get $clamp_at bottom]]
 lassign [dict get $discharge_at gate] x y
 set turn [expr {$x - 1.5}]
-draw::hwire m3 [expr {$clamp_gate_x}] [expr {$turn + 0.5}] $clamp_land 1.0
 draw::via 2 $turn $clamp_land
 draw::vwire m2 $turn [expr {$y - 0.25}] [expr {$clamp_land + 0.25}] 0.5
 draw::hwire m2 [expr {$turn - 0.25}] [expr {$x + 0.15}] $y 0.5
 lassign [dict get $discharge_at vout] x y
-draw::vwire m2 $x [expr {$vout_y + 1.0}] [expr {$y + 0.15}] 0.5
+draw::vwire m2 $x [expr {$clamp_vout - 0.25}] [expr {$y + 0.15}] 0.5
+stack {2 3 4} $x $clamp_vout
 lassign [dict get $discharge_at vss] x y
 set turn [expr {$x + 2.0}]
 draw::hwire m2 [expr {$x - 0.15}] $turn $y 0.3
 draw::rect m2 [expr {$turn - 0.25}] [expr {$y - 0.25}] [expr {$turn + 0.25}] [expr {$y + 0.25}]
 draw::via 1 $turn $y
-draw::vwire m1 $turn [expr {$ring_y - 0.15}] [expr {$y + 0.2}] 0.4
+draw::vwire m1 $turn [expr {$clamp_rail - 0.2}] [expr {$y + 0.2}] 0.4
 lassign [dict get $discharge_at run_b] x y
 from_below run_b $x [expr {$y - 0.15}]
+
+# cascode bias under the plate, above the VIN detector, its pins right of the soft start
+puts "viel_core: placing the cascode bias"
+set cbias_x [expr {[dict get $softstart_at right] + 4.0 - [lindex [dict get $cbias vaux] 0]}]
+set cbias_y [expr {[dict get $vinok_at top] + 4.0}]
+set cbias_at [place_block viel_cbias $cbias $cbias_x $cbias_y]
+puts [format "viel_core: cascode bias at %.3f %.3f to %.3f %.3f" $cbias_x $cbias_y \
+    [dict get $cbias_at right] [dict get $cbias_at top]]
+foreach net {vaux vin vss vref pgate ngate en_ab} {
+    from_above $cbias_at $net
+}
+
+# gate and cascode gate: metal 2 up from the turns under the plate, across on metal 1 to the pins
+# The cascode gate turns lower, so that the two never cross.
+foreach {net x y} [list cgate $cgate_riser [expr {$modes_y + 2.0}] gate $riser [expr {$modes_y + 4.0}]] {
+    lassign [dict get $cbias_at $net] pin_x pin_y
+    draw::vwire m2 $x [expr {$riser_turn - 0.25}] [expr {$y + 0.25}] 0.5
+    draw::via 1 $x $y
+    draw::hwire m1 [expr {$x - 0.2}] [expr {$pin_x + 0.2}] $y 0.4
+    draw::via 1 $pin_x $y
+    draw::vwire m2 $pin_x [expr {$y - 0.25}] [expr {$pin_y + 0.15}] 0.5
+}
+
+# label the cascode gate on its riser, so that benches can probe it
+draw::rect m2 [expr {$cgate_riser - 0.15}] [expr {$modes_y - 0.15}] [expr {$cgate_riser + 0.15}] [expr {$modes_y + 0.15}]
+label cgate c m2
 
 # the tracks, each from its first to its last connection
 foreach net $tracks {
