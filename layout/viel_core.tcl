@@ -352,15 +352,32 @@ draw::vwire m1 $turn [expr {$clamp_rail - 0.2}] [expr {$y + 0.2}] 0.4
 lassign [dict get $discharge_at run_b] x y
 from_below run_b $x [expr {$y - 0.15}]
 
-# cascode bias under the plate, above the VIN detector, its pins right of the soft start
+# cascode bias under the plate, above the VIN detector, its right edge inside the plate's
 puts "viel_core: placing the cascode bias"
-set cbias_x [expr {[dict get $softstart_at right] + 4.0 - [lindex [dict get $cbias vaux] 0]}]
+set cbias_x [expr {[dict get $outcap_at right] - 4.0 - ([lindex [dict get $cbias box] 2] - [lindex [dict get $cbias box] 0])}]
 set cbias_y [expr {[dict get $vinok_at top] + 4.0}]
 set cbias_at [place_block viel_cbias $cbias $cbias_x $cbias_y]
 puts [format "viel_core: cascode bias at %.3f %.3f to %.3f %.3f" $cbias_x $cbias_y \
     [dict get $cbias_at right] [dict get $cbias_at top]]
-foreach net {vaux vin vss vref pgate ngate en_ab} {
+foreach net {ngate en_ab} {
     from_above $cbias_at $net
+}
+
+# The supply and reference pins lie over the soft start, so each goes across on metal 1 on
+# a level of its own above it, and down on metal 2 beside it.
+set column [expr {[dict get $softstart_at right] + 3.0}]
+set level [expr {$cbias_y - 2.0}]
+foreach net {vaux vin vss vref pgate} {
+    lassign [dict get $cbias_at $net] x y
+    draw::vwire m2 $x [expr {$level - 0.25}] [expr {$y + 0.15}] 0.5
+    draw::via 1 $x $level
+    draw::hwire m1 [expr {$x - 0.2}] [expr {$column + 0.2}] $level 0.4
+    draw::via 1 $column $level
+    draw::vwire m2 $column [expr {$track($net) - 0.25}] [expr {$level + 0.25}] 0.5
+    draw::via 1 $column $track($net)
+    lappend reach($net) $column
+    set column [expr {$column + 1.5}]
+    set level [expr {$level - 1.0}]
 }
 
 # gate and cascode gate: metal 2 up from the turns under the plate, across on metal 1 to the pins
