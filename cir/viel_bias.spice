@@ -10,11 +10,11 @@ xm2b pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=
 xm2c pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xm2d pgate ngate degen vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xr1 degen vss vss sky130_fd_pr__res_high_po w=1 l=170 $ about 55 kohm, sets 1 uA at tt
-xm3 ngate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ long for output resistance, 1:1 mirror, 64 um2 for matching
-xm4 pgate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ matches xm3
+xm3 ngate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance, 1:1 mirror, 64 um2 for matching, four fingers of 2 um as drawn
+xm4 pgate pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm3
 
 * cascode bias
-xm5 cascode pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ 1 uA copy of the core
+xm5 cascode pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA copy of the core
 xm6 cascode cascode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak diode, 1.6 to 2.4 V
 
 * cascoded output sink, 4 uA

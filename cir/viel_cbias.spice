@@ -12,7 +12,7 @@ xmk2 copy ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=2
 * level shift: half a unit through the bias resistor's kind, plus a replica of the output follower
 * The unit times the bias resistor is close to proportional to temperature, so the shift
 * runs from 0.10 V at ss_cold to 0.19 V at ff_hot with the macro's bias, as the follower's saturation voltage does.
-xms1 lift pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit, keeps VAUX under 5 uA at ff_hot
+xms1 lift pgate vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit in the mirror's own 2 um fingers, keeps VAUX under 5 uA at ff_hot
 xrs lift top vss sky130_fd_pr__res_high_po w=1 l=780 $ width of the bias resistor, 0.15 V shift at tt
 xmf3 top top mid vss sky130_fd_pr__nfet_05v0_nvt w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xmo1 at half a unit
 

@@ -56,8 +56,9 @@ set unit_w 20
 set half_unit_w 10
 set unit_l 4
 set replica_w 5
-set lift_w 4
+set lift_w 2
 set lift_l 8
+set lift_fingers 2
 set clear_w 0.42
 set clear_l 0.5
 set hold_w 2
@@ -105,7 +106,7 @@ set cell(follower) [draw::device $native w $native_w l $follower_l nf 1 topc 1 b
 set cell(replica) [draw::device $native w $replica_w l $follower_l nf 1 topc 1 botc 0 guard 0]
 set cell(unit) [draw::device $nfet w $unit_w l $unit_l nf 1 topc 1 botc 0 guard 0]
 set cell(half_unit) [draw::device $nfet w $half_unit_w l $unit_l nf 1 topc 1 botc 0 guard 0]
-set cell(lift) [draw::device $pfet w $lift_w l $lift_l nf 1 topc 1 botc 0 guard 0]
+set cell(lift) [draw::device $pfet w $lift_w l $lift_l nf $lift_fingers topc 1 botc 0 guard 0]
 set cell(clear) [draw::device $nfet w $clear_w l $clear_l nf 1 topc 1 botc 0 guard 0]
 set cell(hold_diode) [draw::device $nfet w $hold_w l $hold_diode_l nf 1 topc 1 botc 0 guard 0]
 set cell(hold_switch) [draw::device $nfet w $hold_w l $hold_switch_l nf 1 topc 1 botc 0 guard 0]
@@ -210,18 +211,20 @@ set x [expr {$follower_x(xmo1) - $follower_half - 1.0}]
 set half [expr {($clear_l + 2 * $strip) / 2.0}]
 set clear_x [expr {$x - $half}]
 
-# lift source xms1 in its own n-well, the n-tap on the left, pgate down on the right
-# Keep pgate at the column that the core is routed to. The row between the lift
-# source and the clear switch is left open.
-set x 305.86
-set column(pgate) $x
-set lift_half [expr {($lift_l + 2 * $strip) / 2.0}]
-set lift_well_right [expr {$x - 0.6}]
-set lift_x [expr {$lift_well_right - 0.4 - $lift_half}]
-set lift_tap_right [expr {$lift_x - $lift_half - 0.4}]
-set lift_tap_left [expr {$lift_tap_right - $ring}]
-set lift_well_left [expr {$lift_tap_left - 0.4}]
-set x [expr {$lift_well_left - 1.5}]
+# lift source xms1 in its own n-well right of pgate's column, an n-tap on each side
+# One tap would leave the far end of the 17 um device more than 15 um from it (LU.3).
+# Keep pgate, vref and vaux at the columns that the core is routed to. The row between
+# the lift source and the clear switch is left open.
+set column(pgate) 305.86
+set lift_half [expr {($lift_fingers * $lift_l + ($lift_fingers + 1) * $strip) / 2.0}]
+set lift_well_left [expr {$column(pgate) + 0.6}]
+set lift_near_left [expr {$lift_well_left + 0.4}]
+set lift_near_right [expr {$lift_near_left + $ring}]
+set lift_x [expr {$lift_near_right + 0.4 + $lift_half}]
+set lift_tap_left [expr {$lift_x + $lift_half + 0.4}]
+set lift_tap_right [expr {$lift_tap_left + $ring}]
+set lift_well_right [expr {$lift_tap_right + 0.4}]
+set x 293.38
 
 # floor device xmfl, vref down on its right, vaux's pin on its left
 set column(vref) [expr {$x - 0.3}]
@@ -339,15 +342,22 @@ draw::hwire m1 $hold_switch_x [expr {$column(en_ab) + 0.115}] $gate_y 0.23
 draw::vwire m1 $column(en_ab) [expr {$track(en_ab) - 0.13}] [expr {$gate_y + 0.115}] 0.23
 
 # draw the lift source xms1 from vaux to lift on pgate, in its own n-well on vaux
-set lift_bottom [expr {$row_bottom + 1.0}]
+# Two fingers of the bias mirror's 2 um, so that both fall in one model bin: the outer
+# strips on vaux, the middle one on lift. The device stands 0.5 um higher than the
+# lift track, which its middle strip reaches down to.
+set lift_bottom [expr {$row_bottom + 1.5}]
 set gate_y [draw::place_device $cell(lift) $channel(lift) $contact(lift) $lift_x $lift_bottom]
-lassign [draw::strips $lift_l 1] drain source
+lassign [draw::strips $lift_l $lift_fingers] outer middle far
 draw::rect nwell $lift_well_left [expr {$lift_bottom - 0.4}] $lift_well_right [expr {$gate_y + 0.5}]
+tap_strip $lift_near_left $lift_bottom $lift_near_right [expr {$lift_bottom + $lift_w}] mvnsd mvnsc
 tap_strip $lift_tap_left $lift_bottom $lift_tap_right [expr {$lift_bottom + $lift_w}] mvnsd mvnsc
-draw::hwire m1 [expr {$lift_tap_right - 0.1}] [expr {$lift_x + $drain}] [expr {$lift_bottom + $lift_w / 2.0}] 0.23
-draw::via 1 [expr {$lift_x + $drain}] $track(vaux)
-draw::via 1 [expr {$lift_x + $source}] $track(lift)
-draw::hwire m1 $lift_x [expr {$column(pgate) + 0.115}] $gate_y 0.23
+draw::hwire m1 [expr {$lift_near_right - 0.1}] [expr {$lift_x + $outer}] [expr {$lift_bottom + $lift_w / 2.0}] 0.23
+draw::hwire m1 [expr {$lift_x + $far}] [expr {$lift_tap_left + 0.1}] [expr {$lift_bottom + $lift_w / 2.0}] 0.23
+draw::via 1 [expr {$lift_x + $outer}] $track(vaux)
+draw::via 1 [expr {$lift_x + $far}] $track(vaux)
+draw::vwire m1 [expr {$lift_x + $middle}] [expr {$track(lift) - 0.13}] [expr {$lift_bottom + 0.2}] 0.23
+draw::via 1 [expr {$lift_x + $middle}] $track(lift)
+draw::hwire m1 [expr {$column(pgate) - 0.115}] [expr {$lift_x + $lift_half - 0.29 - $lift_l / 2.0}] $gate_y 0.23
 pin_drop $column(pgate) [expr {$gate_y + 0.115}]
 
 # draw the resistor, lift on its left end and top on its right
