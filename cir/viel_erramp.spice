@@ -46,13 +46,16 @@ xmp3 out pbias vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=8 ad=1.16 as=1.1
 * The bottom plate sits on the gate, which can take its capacitance to the substrate.
 xcc splitr out sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
-* gate to ground, 24 pF in series with about 350 ohm
+* gate to ground, 12 pF in series with about 350 ohm
 * At heavy load the follower bootstraps the pass device's gate capacitance, and the local loop
 * through Cc, the split node and the second stage rings near 20 MHz. The capacitor holds that
-* loop's crossover down, and the resistor's zero near 19 MHz gives it back its phase. Without the
-* resistor the gain margin at 10 mA was 3 to 6 dB, and at 1.1 kohm the local loop oscillates.
-* Above 20 MHz the resistor is all that holds the gate against VIN ripple through the pass
-* device's gate-drain capacitance, so it is kept as low as the local loop allows.
-xcg cgmid vss sky130_fd_pr__cap_mim_m3_1 w=109 l=109
+* loop's crossover down, and the resistor's zero gives it back its phase. Without the resistor the
+* gain margin at 10 mA was 3 to 6 dB, and at 1.1 kohm the local loop oscillates. With the cascode
+* on the pass device's drain, 12 pF keeps 15 to 16 dB of gain margin on the schematic at ss_cold
+* and ff_hot, and the gate, with half the capacitance to charge, cuts the load step at ss_hot with
+* 200 pF from 118.5 to 115.1 mV there (24 pF before the cascode). The resistor stays as low as the
+* local loop allows, since above the loop it is what holds the gate against the ripple that
+* reaches it through the pass device's gate-drain capacitance.
+xcg cgmid vss sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 xrg out cgmid vss sky130_fd_pr__res_high_po w=2.85 l=3
 .ends viel_erramp

@@ -17,7 +17,10 @@ proc draw_viel_erramp {} {
     set stage_l 4
     set stage_units 8
     set cc_side 90
-    set cg_side 109
+    set cg_side 77
+    # Cg stands in the corner that the 24 pF plate of 109 um took, right-aligned on the
+    # bottom edge, so that the gate resistor and the gate's port keep their places.
+    set cg_frame 109
     set cf_side 50
     set gate_resistor_w 2.85
     set gate_resistor_l 3
@@ -499,7 +502,8 @@ proc draw_viel_erramp {} {
     set cc_x [expr {$column_right + 2.5 + $cc_half_w}]
     set cc_y [expr {$nmos_top + 2.0 + $cc_half_h}]
     set gate_resistor_x [expr {$cc_x + $cc_half_w + 1.0 + $gate_resistor_half_w}]
-    set cg_x [expr {$gate_resistor_x + $gate_resistor_half_w + 1.0 + $cg_half_w}]
+    set cg_frame_half_w [expr {$cg_frame / 2.0 + 0.93}]
+    set cg_x [expr {$gate_resistor_x + $gate_resistor_half_w + 1.0 + 2 * $cg_frame_half_w - $cg_half_w}]
     set cg_y $cg_half_h
     draw::place $cell(cc) $cc_x $cc_y
     draw::place $cell(cg) $cg_x $cg_y
@@ -508,7 +512,7 @@ proc draw_viel_erramp {} {
     set cc_bottom [expr {$cc_y - $cc_half_h}]
     set cc_top [expr {$cc_y + $cc_half_h}]
     set cg_left [expr {$cg_x - $cg_half_w}]
-    set gate_resistor_y [expr {($cc_bottom + min($cc_top, 2 * $cg_half_h)) / 2.0}]
+    set gate_resistor_y [expr {($cc_bottom + min($cc_top, $cg_frame + 0.4)) / 2.0}]
     draw::place $cell(gate_resistor) $gate_resistor_x $gate_resistor_y
     set channel [expr {$cc_left - 1.5}]
 
