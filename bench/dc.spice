@@ -29,7 +29,7 @@ set num_threads=1
 * The modes' latches and the soft start's slow ramp defeat the DC solver, whose own fallback
 * stops after 10 us, halfway up the ramp.
 optran 0 0 0 100n 60u 0
-save vout vaux xdut.xcore.ibn
+save vout vaux vin xdut.xcore.ibn xdut.xcore.drain xdut.xcore.gate xdut.xcore.cgate
 * 21 points, 50 uA to 10 mA: the output moves smoothly with the load, and at each point
 * ngspice falls back to gmin stepping, about half a second with the extracted
 * 300-finger pass device
@@ -47,6 +47,24 @@ meas dc vout_max max v(vout)
 let bias_vsg = -1
 let diode_vsg = v(vaux) - v(xdut.xcore.ibn)
 meas dc bias_vsg min diode_vsg
+
+* headroom of the pass device's two transistors over the load range, and the cascode's gate
+* above the pass device's gate; printed for the datasheet, no row reads them
+let cascode_vds = -1
+let follower_vds = -1
+let lift_min = -1
+let lift_max = -1
+let across_cascode = v(vin) - v(xdut.xcore.drain)
+let across_follower = v(xdut.xcore.drain) - v(vout)
+let lift = v(xdut.xcore.cgate) - v(xdut.xcore.gate)
+meas dc cascode_vds min across_cascode
+meas dc follower_vds min across_follower
+meas dc lift_min min lift
+meas dc lift_max max lift
+echo "cascode_vds_min_v = $&cascode_vds"
+echo "follower_vds_min_v = $&follower_vds"
+echo "cgate_lift_min_v = $&lift_min"
+echo "cgate_lift_max_v = $&lift_max"
 echo "vout_min_v = $&vout_min"
 echo "vout_max_v = $&vout_max"
 echo "bias_vsg_v = $&bias_vsg"

@@ -548,6 +548,21 @@ def test_dc_load_regulation(tmp_path, case, low, high):
     assert run["vout_max_v"] == pytest.approx(high, abs=1e-5)
 
 
+def test_dc_headroom(tmp_path):
+    run = run_bench(tmp_path, "dc", "dc_headroom")
+    run.assert_clean()
+    assert run["cascode_vds_min_v"] == pytest.approx(1.8 - 1.5, abs=1e-5)
+    assert run["follower_vds_min_v"] == pytest.approx(1.5 - (1.2 - 2 * 50e-6), abs=1e-5)
+    assert run["cgate_lift_min_v"] == pytest.approx(0.18, abs=1e-5)
+    assert run["cgate_lift_max_v"] == pytest.approx(0.18, abs=1e-5)
+
+
+def test_dc_headroom_without_cascode(tmp_path):
+    run = run_bench(tmp_path, "dc", "dc_falling")
+    assert run["cascode_vds_min_v"] == -1
+    assert run["follower_vds_min_v"] == -1
+
+
 def test_dc_without_bias_line(tmp_path):
     run = run_bench(tmp_path, "dc", "dc_falling")
     assert "xdut.xcore.ibn" in run.log

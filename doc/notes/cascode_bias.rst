@@ -59,6 +59,32 @@ Fix
    (0.28 to 0.39 V at rest) in 2.5 to 4.6 us from 1.9 V to 1.0 V. The pass
    device's drain then sits near that level while the regulator is off.
 
+Lift source in another model bin
+--------------------------------
+
+Symptom
+   On the whole extracted macro the rejection at 1 MHz read 42.1 dB at
+   ss_cold and 10 mA, against 51.6 dB on the schematic and the 45 dB target,
+   and the load step with 200 pF read 122.5 mV at ss_hot.
+
+Cause
+   The bias generator's PMOS mirror is drawn as 2 um fingers, four to a
+   device, while its schematic gave one 8 um device, and the kit's model bins
+   by finger width: at the same gate voltage four 2 um fingers carry 54 %
+   more than one 8 um device (0.566 against 0.368 uA, tt, in a plain ngspice
+   deck). The lift source was one 4 um finger, so on the extraction it
+   carried 0.375 of a unit instead of half. The cascode's gate sat about
+   50 mV low, and at ss_cold and 10 mA the follower kept only 85 mV across
+   itself.
+
+Fix
+   The lift source is two fingers of 2 um, and the bias generator's
+   schematic states the mirror's four 2 um fingers, so that the schematic
+   and the extraction use the same bin. On the extracted macro the rejection
+   at 1 MHz then read 48.2 dB at ss_cold and 10 mA. The level of the cell
+   alone above a 1.75 V gate is 0.175 to 0.190 V (row of ``viel_cbias``,
+   at most 0.2 V).
+
 Source impedance and following
 ------------------------------
 
