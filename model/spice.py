@@ -28,20 +28,18 @@ def compose_deck(body, header, netlist, params=(), title=None):
                       *rest, *overrides, ".end", ""])
 
 
-def run_deck(folder, name, text, may_fail=(), timeout=300):
+def run_deck(folder, name, text, may_fail=()):
     """Run one deck in batch mode and return its log; any failure raises.
 
     may_fail names measurements whose failure is itself a result, as in the bench's settings.
+    No wall-clock limit is set here: the extracted pass device's deck takes minutes on a loaded
+    machine, and sign-off's own time-out for the model bench bounds the whole run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
     deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"{name}: ngspice ran past {timeout} s") from error
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

@@ -1,7 +1,8 @@
 # Rejection before and after the cascode
 # This script generated doc/img/rejection_cascode.png. It runs signoff's rejection bench on the
-# extracted macro of the last commit without the cascode and of the working tree, at tt and at
-# ss_cold, the worst corner of both, and reruns each deck with its curve written out.
+# extracted macro of the last commit without the cascode and of the working tree, at tt, at ss_cold,
+# the worst corner without the cascode, and at ss_hot, the worst with it, and reruns each deck with
+# its curve written out.
 import os
 import subprocess
 import sys
@@ -16,7 +17,7 @@ from signoff_decks import rerun_copy
 
 BEFORE = "fe98bcd"
 OUT = "build/rejection"
-CORNERS = ["tt", "ss_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot"]
 LOADS = ["50u", "10m"]
 
 
@@ -62,7 +63,7 @@ def main():
     runs = {"before": run(worktree, "before"), "after": run(".", "after")}
 
     # one panel a corner, both loads, before dashed
-    fig, axes = plt.subplots(1, 2, figsize=(9.6, 3.8), dpi=100, sharey=True)
+    fig, axes = plt.subplots(1, len(CORNERS), figsize=(13.2, 3.8), dpi=100, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         for load, colour in zip(LOADS, ["tab:blue", "tab:red"]):
             for name, style in [("before", "--"), ("after", "-")]:
@@ -74,7 +75,7 @@ def main():
         axis.set_xlabel("frequency (Hz)")
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("rejection (dB)")
-    axes[1].legend(fontsize=8)
+    axes[-1].legend(fontsize=8)
     fig.tight_layout()
     fig.savefig("doc/img/rejection_cascode.png")
     print("rejection_plot: wrote doc/img/rejection_cascode.png", flush=True)

@@ -85,6 +85,36 @@ Fix
    alone above a 1.75 V gate is 0.175 to 0.190 V (row of ``viel_cbias``,
    at most 0.2 V).
 
+Gate above 1.98 V in power-down with VIN first
+-----------------------------------------------
+
+Symptom
+   On the whole extracted macro the power-down bench at ss_cold with VIN
+   falling first read the cascode's gate at 2.0015 V, over the
+   cascode_gate_power_down row's 1.98 V (the run of ``signoff run
+   signoff/viel.toml`` on commit 509a24c, its deck rerun with the waveforms
+   written out). Every other case of the row, and the start-up and enable
+   rows, stay under 1.98 V, the highest 1.9601 V at ss_cold and 10 mA in
+   steady operation.
+
+Cause
+   As VIN falls from 1.2 V to 1.0 V at 0.16 V/us, the regulator loses its
+   headroom and the loop drives the pass device's gate from 1.69 V to
+   2.03 V in 0.7 us, before the VIN detector, 0.6 us after VIN crosses its
+   1.1 V falling threshold, switches it off. The cascode bias follows the
+   gate within about 60 mV, as it must to follow a load step, and the
+   capacitor holds 2.0 V for a few microseconds while the hold discharges
+   it. The cascode's own oxide then carries about 1.0 V, since its source
+   and drain have fallen with VIN.
+
+Fix
+   None yet. The plan's ceiling, the cascode's gate capped at 1.95 V by a
+   ratio from VREF, is not built: a diode or threshold clamp moves by
+   0.2 V or more over temperature and would either clamp the 1.96 V of
+   steady operation at ss_cold or leave 2.0 V through. The row stays
+   unmet and is listed in ``signoff/pending`` with its figure; no attempt
+   at the ceiling has been recorded yet.
+
 Source impedance and following
 ------------------------------
 

@@ -69,3 +69,16 @@ to 100 MHz, which takes about 80 pF directly on the gate (beyond the area
 and the loop's gate pole), a gate driver of about 10 mS (beyond the
 quiescent budget), or a cascode between VIN and the pass device (beyond the
 headroom at VIN = 1.62 V).
+
+With the cascode
+----------------
+
+The headroom at VIN = 1.62 V was found after all, by biasing the cascode's
+gate a tracking level above the pass device's gate instead of at a fixed
+level (see the note on the cascode bias). The cascode takes VIN off the
+follower's drain, and ``psrr_wideband`` became a project row of 30 dB over
+50 uA, 1 mA and 10 mA at every corner. On the whole extracted macro it
+reads 34.8 dB at worst (ss_hot, 10 mA; ``signoff sim`` of the psrr bench at
+each corner, with the gate network of 350 ohm and 12 pF that the load step
+asked for, see the note on the load-step margin). The datasheet's table
+gives the CI run's figures.
