@@ -33,10 +33,20 @@ if abs(i(vsense_up) - 60u) < 0.1u
   let vgs_pullup_v = v(gate_up)
 end
 
-* find the gate voltage for 10 mA into the output
+* find the gate voltage for 10 mA into the output: 10 mV steps over the whole range, then
+* 0.5 mV steps over 20 mV around the first find
+* One sweep of 1 mV steps over the range took 167 s a run at tt with the extracted pass array
+* and its cascode, and the row runs it for 30 mismatch samples.
+let gate_coarse = -1
 let gate_op = -1
-dc vdrive 1.4 2.4 1m
-meas dc gate_op find v(gate) when i(vhold)=10m
+dc vdrive 1.4 2.4 10m
+meas dc gate_coarse find v(gate) when i(vhold)=10m
+if gate_coarse > 0
+  let fine_from = gate_coarse - 10m
+  let fine_to = gate_coarse + 10m
+  dc vdrive $&fine_from $&fine_to 0.5m
+  meas dc gate_op find v(gate) when i(vhold)=10m
+end
 
 * hold the gate there and read the clamp current
 let i_op_ua = 999

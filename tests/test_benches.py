@@ -68,6 +68,9 @@ def run_bench(folder, bench, case, vdd=1.8, replace=(), cell="viel", kit=False):
     header = [f".param vdd={vdd}", ".param vaux=3.3", ".temp 27"]
     if kit:
         header = [f".lib {kit_library()} tt", *header, f".include cir/{cell}.spice"]
+    elif not re.search(r"^\.include cir/", deck, re.M):
+        # a bench of blocks, whose cells sign-off supplies
+        header = [*header, f".include cir/{cell}.spice"]
     (folder / "cir").mkdir()
     shutil.copy(CASES / f"{case}.spice", folder / "cir" / f"{cell}.spice")
 
@@ -540,6 +543,7 @@ def test_en_toggle_stopped_early(tmp_path):
     ("dc_falling", 1.2 - 2 * 10e-3, 1.2 - 2 * 50e-6),
     ("dc_rising", 1.19 + 2 * 50e-6, 1.19 + 2 * 10e-3),
     ("dc_peak", 1.2 - 1e-3 * 5 ** 2, 1.2),
+    ("dc_slow", 1.2 - 2 * 10e-3, 1.2 - 2 * 50e-6),
 ])
 def test_dc_load_regulation(tmp_path, case, low, high):
     run = run_bench(tmp_path, "dc", case)
@@ -580,6 +584,26 @@ def test_dc_open_output(tmp_path):
     run = run_bench(tmp_path, "dc", "dc_open_output")
     for name in ("vout_min_v", "vout_max_v"):
         assert not 1.0 < run[name] < 1.4, name
+
+
+# clamp
+
+def test_clamp_operating_current(tmp_path):
+    run = run_bench(tmp_path, "clamp", "clamp_square", cell="viel_clamp")
+    run.assert_clean()
+    # the case's diode: is = 4.1589e-13 A, n = 1.9331, at 27 C
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    diode = lambda volts: 4.1589e-13 * (math.exp(volts / (1.9331 * thermal)) - 1)
+    assert run["vgs_op_v"] == pytest.approx(0.7, abs=1e-4)
+    assert run["i_op_ua"] == pytest.approx(diode(0.7) * 1e6, rel=2e-3)
+    assert run["vgs_pullup_v"] == pytest.approx(1.9331 * thermal * math.log(60e-6 / 4.1589e-13 + 1), abs=1e-4)
+
+
+
+def test_clamp_without_operating_point(tmp_path):
+    run = run_bench(tmp_path, "clamp", "clamp_weak_pass", cell="viel_clamp")
+    assert run["i_op_ua"] == 999
+    assert run["vgs_op_v"] == 999
 
 
 # function
