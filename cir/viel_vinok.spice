@@ -2,10 +2,13 @@
 .subckt viel_vinok vin vaux vss vref pgate en_a en_ab ok
 
 * divider of 32 units of 56 kohm, 1 uA at VIN = 1.8 V, switched off with EN
-* From VIN: 12 upper units, 6 hysteresis units, the tap, 14 lower units. The comparator turns
-* on at 0.6 V x 32/14 = 1.371 V and, with the hysteresis units shorted, off at 0.6 V x 26/14
-* = 1.114 V: below the 1.50 V ceiling and inside 1.0 to 1.25 V with room for the ratio and
-* offset, and below the 1.3 V brown-out that the pass device rides through.
+* From VIN: 14 upper units, 4 hysteresis units, the tap, 14 lower units. The comparator turns
+* on at 0.6 V x 32/14 = 1.371 V and, with the hysteresis units shorted, off at 0.6 V x 28/14
+* = 1.2 V: below the 1.50 V ceiling and inside 1.0 to 1.25 V with room for the ratio and
+* offset, and below the 1.3 V brown-out that the pass device rides through. Off at 1.2 V, where
+* the regulator has lost its headroom, the loop has no time to drive the pass device's gate, and
+* the cascode's gate with it, far up before the detector switches it off (with the off point at
+* 1.114 V the cascode's gate reached 2.0 V in power-down at ss_cold).
 xr1 vin u1 vss sky130_fd_pr__res_high_po w=0.35 l=57 $ w = 0.35 um, l = 57 um: 56 kohm in 0.35 x 57 um, one unit
 xr2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr3 u2 u3 vss sky130_fd_pr__res_high_po w=0.35 l=57
@@ -17,13 +20,13 @@ xr8 u7 u8 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr9 u8 u9 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr10 u9 u10 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr11 u10 u11 vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr12 u11 hys vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr13 hys h1 vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr14 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr15 h2 h3 vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr16 h3 h4 vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr17 h4 h5 vss sky130_fd_pr__res_high_po w=0.35 l=57
-xr18 h5 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr12 u11 u12 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr13 u12 u13 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr14 u13 hys vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr15 hys h1 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr16 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr17 h2 h3 vss sky130_fd_pr__res_high_po w=0.35 l=57
+xr18 h3 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr19 vdiv l1 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr20 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=57
 xr21 l2 l3 vss sky130_fd_pr__res_high_po w=0.35 l=57

@@ -238,8 +238,8 @@ set vin_x [lindex $row_x 1]
 draw::via 1 $vin_x $band_y
 draw::vwire m2 $vin_x 0 [expr {$band_y + 0.18}] 0.3
 
-# run the taps out of the row and up to their tracks: hys after unit 12, vdiv after 18, bot after 32
-set head_x(hys) [expr {([lindex $row_x 12] + [lindex $row_x 13]) / 2.0}]
+# run the taps out of the row and up to their tracks: hys after unit 14, vdiv after 18, bot after 32
+set head_x(hys) [expr {([lindex $row_x 14] + [lindex $row_x 15]) / 2.0}]
 set head_x(vdiv) [expr {([lindex $row_x 18] + [lindex $row_x 19]) / 2.0}]
 set head_x(bot) [lindex $row_x $unit_count]
 foreach net $taps {

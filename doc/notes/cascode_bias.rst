@@ -108,12 +108,22 @@ Cause
    and drain have fallen with VIN.
 
 Fix
-   None yet. The plan's ceiling, the cascode's gate capped at 1.95 V by a
-   ratio from VREF, is not built: a diode or threshold clamp moves by
-   0.2 V or more over temperature and would either clamp the 1.96 V of
-   steady operation at ss_cold or leave 2.0 V through. The row stays
-   unmet and is listed in ``signoff/pending`` with its figure; no attempt
-   at the ceiling has been recorded yet.
+   The VIN detector's falling threshold is raised from 1.114 V to 1.2 V
+   (four hysteresis units of its divider instead of six; its rising
+   threshold stays at 1.371 V). The detector now switches the regulator off
+   as it loses its headroom, before the loop has driven the gate far up. On
+   the schematic the same case read 1.963 V before and 1.791 V after; on the
+   whole extracted macro it read 1.8175 V after (``signoff sim
+   signoff/viel.toml power_down --corner ss_cold --at aux_first=0``), and
+   the brown-out at ff_hot still rode through its dip to 1.3 V without a
+   restart, at 23.69 mV as before. The falling threshold reads 1.1865 V at
+   ss_cold, inside vin_detect_fall's 1.0 to 1.25 V. The plan's ceiling at
+   1.95 V from a ratio of VREF was not built: a diode or threshold clamp
+   moves by 0.2 V or more over temperature and would clamp the 1.96 V of
+   steady operation at ss_cold, and a divider of the cascode's gate with a
+   comparator against VREF would add a standing current from VAUX, an
+   estimate of 0.5 to 1 uA that was not simulated, to the cell's 4.3 uA at
+   ff_hot against its 5 uA budget.
 
 Source impedance and following
 ------------------------------
