@@ -370,7 +370,7 @@ in ``signoff/pending``.
      - Divided VIN compared with VREF by a comparator on VAUX
        (``viel_vinok``), hysteresis from a shorted part of the divider.
      - vin_detect_rise over 30 samples at ss_cold and ff_hot (1.420 V worst
-       against 1.50 V), vin_detect_fall (1.100 to 1.102 V), brownout_ride
+       against 1.50 V), vin_detect_fall (1.185 to 1.187 V since commit a0998ea; 1.100 to 1.102 V before), brownout_ride
        and brownout_no_restart
    * - B5
      - Thin-oxide devices driven by the run signal or on the pass gate see
@@ -385,21 +385,143 @@ in ``signoff/pending``.
        attempts recorded (``doc/notes/thin_oxide_off_state.rst``,
        ``doc/records``); en_toggle_gate (0.54 V worst)
 
+Review of the whole macro and the modes, and of the cascode
+-----------------------------------------------------------
+
+The review of the whole drawn macro with its modes found G1 to G7, and the
+review of the plan's steps 6 and 7 found C1 to C5. The cascode of step 6 and
+its bias ``viel_cbias`` are now built and drawn into the macro, and the
+entries below give the bench or run that covers each. The figures are from
+the run of ``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a
+fresh clone of commit a0998ea, on the whole extracted macro, unless the
+entry says otherwise. G2, G3, C3 and C4 belong to the EN deglitch, the
+power-good output and the views, which are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Failing case
+     - Fix in the design
+     - Test or run that covers it
+   * - G1
+     - While off, the follower's gate-drain oxide carried the whole of VIN
+       (1.980 V at ff_hot) against the thin-oxide row's 1.8 V, and the same
+       stress stood in power-up with VIN first, which no row read.
+     - With the cascode, ``viel_cbias`` holds the cascode's gate at about a
+       threshold (0.28 to 0.39 V) while EN is low, through a diode and a
+       switch on en_ab, and a native floor from VIN keeps it above about
+       0.3 V as EN rises, so the pass device's drain no longer sits at VIN.
+       Power-up and power-down have rows of their own at 2.0 V.
+     - thin_oxide (enable bench, at most 1.8 V): 1.458 V (ff_hot; 1.575 V
+       at 10 mA, printed by the same bench);
+       thin_oxide_startup (at most 2.0 V): 1.979 V (ff_hot, VIN first);
+       thin_oxide_power_down: 1.657 V (ff_hot, VAUX first); cascode_gate_enable,
+       cascode_gate_startup and cascode_gate_power_down (at most 1.98 V):
+       1.960 V over an EN cycle and in power-up (ss_cold, 10 mA) and 1.818 V in power-down (ss_cold, VIN first). Power-down first read 2.0015 V there; the VIN detector's falling threshold, raised from 1.10 to 1.185 V, now switches the regulator off before the loop drives the gate up (see the note on the cascode bias). The row's out_of_reach is gone; the note and the three
+       records stay as its history.
+   * - G2
+     - A low pulse of a few hundred nanoseconds on EN switches the regulator
+       off and costs a 5 to 13 us restart; EN has no hysteresis.
+     - Not built: Schmitt input and deglitch (plan step 7).
+     - ``viel_en_deglitch`` in ``signoff/pending``
+   * - G3
+     - The LEF gives no pin a direction or use, and there is no Liberty or
+       Verilog model.
+     - Not built (plan step 7).
+     - ``viel_views`` in ``signoff/pending``
+   * - G4
+     - Above the loop VIN reached the gate through the follower's
+       gate-drain capacitance: 12.5 dB worst from 1 kHz to 100 MHz.
+     - Cascode, nfet_01v8_lvt, W = 4.2 mm, L = 0.5 um, body on its own
+       source in its own deep n-well, in the pass array's guard ring; its
+       gate from ``viel_cbias``.
+     - psrr_wideband (at least 30 dB): 34.8 dB (ss_hot, 10 mA); psrr_1mhz_target (at
+       least 45 dB): 47.2 dB (ss_hot, 10 mA); psrr_10mhz_target (at least 40 dB): 43.8 dB (ss_hot, 10 mA);
+       every corner at 50 uA, 1 mA and 10 mA.
+   * - G5
+     - Load step at ss_hot near 110 mV on both edges, against the 105 mV
+       design target. With the cascode in, the step with 200 pF read
+       121.27 mV, over the locked 120 mV (note on the load-step margin).
+     - Cg halved to 12 pF with the 350 ohm kept: with the cascode the local
+       loop keeps 15 to 16 dB of gain margin, and the gate has half the
+       capacitance to charge.
+     - load_step: 114.3 mV (ss_hot); load_step_cext: 117.6 mV (ss_hot). The 105 mV design target
+       stays missed and stands in ``signoff/pending``.
+   * - G6
+     - The crossing table predated the modes.
+     - ``make crossings`` rerun with the cascode (below).
+     - crossing table below
+   * - G7
+     - The model's gain margin read 3.5 to 6 dB below the loop bench.
+     - The model takes the reference input's impedance, the soft start's
+       follower and 9.8 pF, and the cascode's drain impedance, with its
+       parameters fitted per corner from block runs (``doc/notes/model.rst``).
+     - model_gain_margin (model less loop bench, -2 to 2 dB): -0.35 to
+       -0.50 dB; model_agreement: 0.38 dB at worst
+   * - C1
+     - No fixed cascode gate serves 50 uA and 10 mA at VIN = 1.62 V.
+     - The cascode's gate tracks the pass device's gate: a matched native
+       pair copies it, half a bias unit across 780 um of res_high_po lifts
+       it, and two native followers drive the capacitor. The lift grows with
+       temperature as the follower's saturation voltage does.
+     - psrr rows at 50 uA, 1 mA and 10 mA at every corner (above); output
+       over 30 mismatch samples at VIN = 1.62 V (output_low, output_high):
+       1.1931 to 1.2036 V at ss_cold and ss_hot; least drain-source voltage over the load range: cascode
+       0.235 V (ss_hot) and 0.292 V (ss_cold), follower 0.154 V (ss_hot) and 0.097 V (ss_cold) (dc bench, printed); the cell alone's
+       level above a 1.75 V gate, 0.175 to 0.190 V (``viel_cbias``, at
+       most 0.2 V).
+   * - C2
+     - The cascode's own gate-drain capacitance carries VIN's ripple onto
+       its bias.
+     - About 100 pF of thick-oxide PMOS in accumulation to VSS under the
+       output capacitor's plate. The source impedance is 12.1 to 19.1 kohm at
+       1 kHz, above the 10 kohm asked; with 100 pF the gate's impedance is
+       1.6 kohm at 1 MHz. The miss is kept in ``signoff/pending``.
+     - psrr rows on the whole extracted macro (above); cbias_noise (at
+       most 10 uVrms): 1.76 uVrms (ss_cold, 10 mA); the planted fault ``cbias_cap_left_out``
+       removes the capacitor from the schematic and the layout script and
+       fails psrr_10mhz_target.
+   * - C3
+     - A 90 % power-good threshold trips in a specified load step.
+     - Not built (plan step 7).
+     - ``viel_pgood`` in ``signoff/pending``
+   * - C4
+     - A deglitch on run alone leaves the other EN-switched points
+       undelayed.
+     - Not built (plan step 7).
+     - ``viel_en_deglitch`` in ``signoff/pending``
+   * - C5
+     - No area line, no quiescent table for the whole macro, and the
+       cascode bias in no off-current list.
+     - ``viel_cbias`` under the output capacitor's plate, the cascode above
+       the follower in one ring; one quiescent table in the datasheet; the
+       cascode bias in the off-current note.
+     - macro_area (at most 200,000 um2): 198,974 um2 (viel_macro); quiescent: 135.26 uA at tt, against the locked 150 uA and the design's 145 uA with the limit (table by block in the datasheet);
+       off_current: 0.047 uA, off_current_hot: 0.313 uA.
+
 Crossings and power-down
 ------------------------
 
-The crossings were run once outside CI by ``make crossings`` on
-2026-12-24, on commit d092b47 with every bench simulating the flat
-extraction of the whole macro and mismatch off. Later commits changed no
-circuit. The fast corner was run with both rails at their minimum (VIN
-1.62 V, VAUX 2.97 V, 105 C) and at -40 C. Each slow corner was run with
-low passives and the fast corner with high passives, by rerunning
-signoff's generated decks with the other resistor and capacitor includes
-and signoff's own ngspice settings (``scripts/passive_swap.py``, rerun on
-commit dc44915 to read the return difference and the wideband rejection).
-Every row held its limit in every case, except the quiescent current,
-which the specification holds at typical only, and the wideband stretch
-row (below).
+The crossings were run outside CI with the commands of ``make crossings``
+(its four ``signoff sim`` runs side by side, one core each, then
+``scripts/passive_swap.py``) on 2026-12-25, on the circuits and layout of
+commit 394dbd2, with the cascode and its bias drawn in, every bench
+simulating the flat extraction of the whole macro, and mismatch off. Later
+commits changed the analysis of the dc and clamp benches (31a3bc0) and the
+VIN detector's falling threshold (a0998ea), which lowers the detector's
+divider current by about 0.09 uA; of the figures below only the quiescent
+current depends on them, by that 0.09 uA, and the crossings were not rerun
+after them. The fast corner was run with both rails at their
+minimum (VIN 1.62 V, VAUX 2.97 V, 105 C) and at -40 C. Each slow corner was
+run with low passives and the fast corner with high passives, by rerunning
+signoff's generated decks with the other resistor and capacitor includes and
+signoff's own ngspice settings. Every row held its limit in every case,
+except the quiescent current, which the specification holds at typical
+only. The figures before the modes and the cascode, from the run on commit
+d092b47, are replaced here.
 
 .. list-table::
    :header-rows: 1
@@ -410,72 +532,83 @@ row (below).
      - ss, low passives
      - ff, high passives
    * - Phase margin, 50 uA and 10 mA
-     - 62.7 deg
-     - 69.7 deg
-     - 63.3 deg
-     - 63.1 deg
+     - 63.4 deg
+     - 70.5 deg
+     - 63.9 deg
+     - 63.7 deg
    * - Phase margin, no load, 200 pF
      - 42.1 deg
-     - 49.1 deg
+     - 49.3 deg
      - 42.6 deg
      - 41.8 deg
    * - Gain margin, 50 uA and 10 mA, 10 and 200 pF
-     - 13.1 dB
-     - 11.8 dB
-     - 11.7 dB
-     - 13.4 dB
+     - 15.9 dB
+     - 15.1 dB
+     - 15.1 dB
+     - 15.9 dB
    * - Smallest return difference, 50 uA and 10 mA
-     - 0.65
-     - 0.70
      - 0.66
+     - 0.71
      - 0.67
+     - 0.68
    * - Load step, 10 and 200 pF
-     - 102.9 mV
-     - 67.2 mV
-     - 102.3 mV
-     - 118.6 mV
-   * - Rejection at 1 MHz
+     - 102.5 mV
+     - 67.7 mV
+     - 102.0 mV
+     - 117.2 mV
+   * - Rejection at 1 MHz (target 45 dB)
+     - 48.2 dB
+     - 52.5 dB
+     - 48.2 dB
+     - 52.9 dB
+   * - Rejection at 10 MHz (target 40 dB)
+     - 44.7 dB
+     - 53.4 dB
+     - 44.8 dB
+     - 51.6 dB
+   * - Worst rejection, 1 kHz to 100 MHz (30 dB)
      - 35.0 dB
-     - 39.4 dB
+     - 39.5 dB
      - 35.2 dB
-     - 36.2 dB
-   * - Worst rejection, 1 kHz to 100 MHz (stretch, 20 dB)
-     - 14.6 dB
-     - 13.7 dB
-     - 13.8 dB
-     - 14.3 dB
+     - 40.7 dB
    * - Output noise, 10 Hz to 10 MHz
-     - 58.3 uV
-     - 47.0 uV
-     - 59.4 uV
-     - 55.2 uV
+     - 55.8 uV
+     - 44.6 uV
+     - 56.6 uV
+     - 53.7 uV
    * - Gate-source voltage, power-up
-     - 1.28 V
-     - 1.34 V
-     - 1.45 V
-     - 1.23 V
+     - 0.65 V
+     - 0.63 V
+     - 0.69 V
+     - 0.62 V
    * - Highest VOUT during power-up
-     - 1.380 V
-     - 1.388 V
-     - 1.389 V
-     - 1.413 V
+     - 1.201 V
+     - 1.200 V
+     - 1.200 V
+     - 1.201 V
+   * - Quiescent current (typical only)
+     - 172.9 uA
+     - 143.3 uA
+     - 174.7 uA
+     - 133.3 uA
 
-The load step comes closest to its limit at ff with high passives: 118.6 mV
+The load step comes closest to its limit at ff with high passives: 117.2 mV
 with 200 pF, where the larger output capacitor and divider resistors slow
 the light-load loop (see the note on the load-step margin). The least gain
-margin is at ss with low passives (11.7 dB at ss_cold,
-10 mA and 200 pF), where the smaller Cg and Cc raise the local loop's
-resonance, and the least return difference overall is at no load with
-200 pF (0.59 at ss with low passives and at ff with high passives), a case
-that no row reads. The ss column is both slow corners together, and the
--40 C cases of the fast cold rows rerun at the slow corners are in it.
+margin is 15.1 dB at ss with low passives (ss_cold, 10 mA, 200 pF) and at
+ff, -40 C, where the smaller Cg and Cc raise the local loop's resonance. The
+least return difference overall is at no load with 200 pF (0.59 at ss with
+low passives and at ff with high passives), a case that no row reads. The
+weakest rejection is at the low rails: 44.7 dB at 10 MHz and 35.0 dB worst
+at ff with both rails low, 10 mA. The ss column is both slow corners
+together, and the -40 C cases of the fast cold rows rerun at the slow
+corners are in it.
 
-The quiescent current rises above 150 uA at the fast hot corner (171.2 uA
-with its own rails, 166.6 uA with both rails low) and at ss, 105 C with
-low passives (168.3 uA), where the bias runs at 5.7 uA instead of 4 uA and
-the tail, second stage and load copy it. The specification holds the
-quiescent current at typical only, where it is 130.2 uA. Mismatch was not
-run at the crossings.
+The quiescent current rises above 150 uA at the fast hot corner (178.2 uA
+with its own rails, 172.9 uA with both rails low) and at ss, 105 C with low
+passives (174.7 uA), where the bias runs at 5.7 uA instead of 4 uA and the
+tail, second stage and load copy it. The specification holds the quiescent
+current at typical only. Mismatch was not run at the crossings.
 
 The fast cold crossing first showed a second unity crossing of the loop
 gain at 10 mA with 200 pF (see the note on the local compensation loop).
