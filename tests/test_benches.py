@@ -591,13 +591,12 @@ def test_dc_open_output(tmp_path):
 def test_clamp_operating_current(tmp_path):
     run = run_bench(tmp_path, "clamp", "clamp_square", cell="viel_clamp")
     run.assert_clean()
-    # the case's diode: is = 4.1589e-13 A, n = 1.9331, at 27 C
-    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
-    diode = lambda volts: 4.1589e-13 * (math.exp(volts / (1.9331 * thermal)) - 1)
+    # the case's diode at 27 C: saturation current and n times kT/q
+    saturation = 4.1589e-13
+    slope = 1.9331 * 1.380649e-23 * 300.15 / 1.602176634e-19
     assert run["vgs_op_v"] == pytest.approx(0.7, abs=1e-4)
-    assert run["i_op_ua"] == pytest.approx(diode(0.7) * 1e6, rel=2e-3)
-    assert run["vgs_pullup_v"] == pytest.approx(1.9331 * thermal * math.log(60e-6 / 4.1589e-13 + 1), abs=1e-4)
-
+    assert run["i_op_ua"] == pytest.approx(saturation * (math.exp(0.7 / slope) - 1) * 1e6, rel=2e-3)
+    assert run["vgs_pullup_v"] == pytest.approx(slope * math.log(60e-6 / saturation + 1), abs=1e-4)
 
 
 def test_clamp_without_operating_point(tmp_path):
