@@ -389,7 +389,8 @@ Review of the whole macro and the modes, and of the cascode
 -----------------------------------------------------------
 
 The review of the whole drawn macro with its modes found G1 to G7, and the
-review of the plan's steps 6 and 7 found C1 to C5. The cascode of step 6 and
+review of the plan's steps 6 and 7 found C1 to C5. G8 came from a
+power-down run at 10 mA after the cascode was built. The cascode of step 6 and
 its bias ``viel_cbias`` are now built and drawn into the macro, and the
 entries below give the bench or run that covers each. The figures are from
 the run of ``signoff run signoff/viel.toml`` that ``bash .ci/run`` made in a
@@ -420,7 +421,8 @@ power-good output and the views, which are not built yet and stand in
        thin_oxide_startup (at most 2.0 V): 1.979 V (ff_hot, VIN first);
        thin_oxide_power_down: 1.657 V (ff_hot, VAUX first); cascode_gate_enable,
        cascode_gate_startup and cascode_gate_power_down (at most 1.98 V):
-       1.960 V over an EN cycle and in power-up (ss_cold, 10 mA) and 1.818 V in power-down (ss_cold, VIN first). Power-down first read 2.0015 V there; the VIN detector's falling threshold, raised from 1.10 to 1.185 V, now switches the regulator off before the loop drives the gate up (see the note on the cascode bias). The row's out_of_reach is gone; the note and the three
+       1.960 V over an EN cycle and in power-up (ss_cold, 10 mA) and 1.818 V in power-down (ss_cold, VIN first, 50 uA; at 10 mA see G8).
+       The thin_oxide row's out_of_reach is gone; the note and the three
        records stay as its history.
    * - G2
      - A low pulse of a few hundred nanoseconds on EN switches the regulator
@@ -461,6 +463,12 @@ power-good output and the views, which are not built yet and stand in
        parameters fitted per corner from block runs (``doc/notes/model.rst``).
      - model_gain_margin (model less loop bench, -2 to 2 dB): -0.35 to
        -0.50 dB; model_agreement: 0.38 dB at worst
+   * - G8
+     - Power-down at 10 mA, VIN falling first: the cascode's gate reaches
+       2.06 to 2.10 V, over its 1.98 V row, at every corner.
+     - None yet.
+     - ``power_down`` deck with 120 ohm, ``signoff sim`` on commit 65c79d1;
+       ``target:cascode_gate_power_down_10ma`` in ``signoff/pending``
    * - C1
      - No fixed cascode gate serves 50 uA and 10 mA at VIN = 1.62 V.
      - The cascode's gate tracks the pass device's gate: a matched native

@@ -110,8 +110,10 @@ Cause
 Fix
    The VIN detector's falling threshold is raised from 1.114 V to 1.2 V
    (four hysteresis units of its divider instead of six; its rising
-   threshold stays at 1.371 V). The detector now switches the regulator off
-   as it loses its headroom, before the loop has driven the gate far up. On
+   threshold stays at 1.371 V). At the power-down bench's 50 uA the detector
+   now switches the regulator off as it loses its headroom, before the loop
+   has driven the gate far up, but with 10 mA drawn the gate still rises
+   above 1.98 V at every corner (``target:cascode_gate_power_down_10ma``). On
    the schematic the same case read 1.963 V before and 1.791 V after; on the
    whole extracted macro it read 1.8175 V after (``signoff sim
    signoff/viel.toml power_down --corner ss_cold --at aux_first=0``), and

@@ -66,8 +66,8 @@ Project rows of the regulator and its cascode, from the same run:
 | Cascode bias's noise at VOUT, upper bound, 50 uA and 10 mA (cbias_noise) | ≤ 10 uVrms | 0.57 / 1.36 uV | 1.76 uV (ss_cold, 10 mA) | met |
 | Model's gain margin less the loop bench's, 50 uA and 10 mA (model_gain_margin) | −2 to 2 dB | −0.47 / −0.41 dB | −0.50 dB (ss_hot, 10 mA) | met |
 | Bias from a zero-current operating point (ss_cold, ff_hot) | 2.2 to 7.5 uA | | 2.80 uA (ss_cold), 5.72 uA (ff_hot) | met |
-| Gate-source voltage during power-down, either order | ≤ 1.8 V | 0.65 V | 0.75 V (ss_cold, VIN first) | met |
-| Lowest output during power-down, either order | ≥ −0.2 V | −0.3 mV | −3.6 mV (ss_cold, VAUX first) | met |
+| Gate-source voltage during power-down, either order, 50 uA | ≤ 1.8 V | 0.65 V | 0.75 V (ss_cold, VIN first) | met |
+| Lowest output during power-down, either order, 50 uA | ≥ −0.2 V | −0.3 mV | −3.6 mV (ss_cold, VAUX first) | met |
 | Clamp current at ff_hot, 30 mismatch samples | ≤ 1 uA | | 0.109 uA (sample 17) | met |
 | Bias settling after a 1 ms VAUX ramp at ss_cold, 30 mismatch samples | ≤ 10 us | | 0 us in every sample | met |
 
@@ -83,25 +83,25 @@ Project rows of the modes, from the same run:
 | VOUT below 0.1 V after EN falls, 426 pF in all (discharge) | ≤ 50 us | 1.41 us | 2.02 us (ss_hot) | met |
 | Gate − VOUT once EN falls (gate_below_output_enable) | ≥ −0.3 V | −19 mV | −66 mV (ss_hot) | met |
 | Gate − VOUT during power-up, both orders (gate_below_output_startup) | ≥ −0.3 V | −3.2 mV | −5.1 mV (ss_cold, VAUX first, 10 mA) | met |
-| Gate − VOUT during power-down, both orders (gate_below_output_power_down) | ≥ −0.3 V | −30 mV | −30 mV (tt, VIN first) | met |
+| Gate − VOUT during power-down, both orders, 50 uA (gate_below_output_power_down) | ≥ −0.3 V | −30 mV | −30 mV (tt, VIN first) | met |
 | VOUT − VIN during power-up, both orders (output_above_input_startup) | ≤ 0.3 V | 27 mV | 34 mV (ss_hot, VAUX first, 50 uA) | met |
-| VOUT − VIN during power-down, both orders (output_above_input_power_down) | ≤ 0.3 V | 22 mV | 33 mV (ff_hot, VIN first) | met |
+| VOUT − VIN during power-down, both orders, 50 uA (output_above_input_power_down) | ≤ 0.3 V | 22 mV | 33 mV (ff_hot, VIN first) | met |
 | VIN at which run rises, ss_cold and ff_hot, 30 mismatch samples (vin_detect_rise) | ≤ 1.50 V | | 1.422 V (ss_cold, sample 5) | met |
 | VIN at which run falls (vin_detect_fall) | 1.0 to 1.25 V | 1.185 V | 1.185 to 1.187 V | met |
 | Output deviation, VIN dips to 1.3 V for 5 us at 10 mA (brownout_ride) | ≤ 24 mV | 15.1 mV | 23.7 mV (ff_hot) | met |
 | Run falls during the dip (brownout_no_restart) | 0 | 0 | 0 at every corner | met |
 | Largest voltage across a thin-oxide device over an EN cycle (thin_oxide) | ≤ 1.8 V | 1.359 V | 1.458 V (ff_hot) | met |
 | The same over power-up, either order, cascode included (thin_oxide_startup) | ≤ 2.0 V | 1.771 V | 1.979 V (ff_hot, VIN first) | met |
-| The same over power-down, either order (thin_oxide_power_down) | ≤ 2.0 V | 1.305 V | 1.657 V (ff_hot, VAUX first) | met |
+| The same over power-down, either order, 50 uA (thin_oxide_power_down) | ≤ 2.0 V | 1.305 V | 1.657 V (ff_hot, VAUX first) | met |
 | Cascode's gate over an EN cycle, 50 uA and 10 mA (cascode_gate_enable) | ≤ 1.98 V | 1.936 V | 1.960 V (ss_cold, 10 mA) | met |
 | Cascode's gate over power-up, either order (cascode_gate_startup) | ≤ 1.98 V | 1.936 V | 1.960 V (ss_cold, 10 mA) | met |
-| Cascode's gate over power-down, either order (cascode_gate_power_down) | ≤ 1.98 V | 1.755 V | 1.818 V (ss_cold, VIN first) | met |
+| Cascode's gate over power-down, either order, 50 uA (cascode_gate_power_down) | ≤ 1.98 V | 1.755 V | 1.818 V (ss_cold, VIN first) | met at 50 uA; with 10 mA drawn and VIN falling first the gate rises above 1.98 V at every corner, so the row fails at that load |
 | Gate-source voltage, EN at 100 kHz, 120 ohm (en_toggle_gate) | ≤ 1.8 V | 0.51 V | 0.66 V (ff_hot) | met |
 | Lowest VOUT, EN at 100 kHz, 120 ohm (en_toggle_output) | ≥ −0.2 V | −0.02 mV | −0.02 mV (tt) | met |
 
 The thin-oxide row of the EN cycle, out of reach before the cascode (three attempts recorded in `doc/records` and `doc/notes/thin_oxide_off_state.rst`), is met: while the regulator is off, the cascode bias holds the cascode's gate at about a threshold, so the pass device's drain sits about a threshold below it instead of at VIN. In power-up and power-down VAUX may be absent, and with it the cascode's gate, so the cascode's gate-drain oxide carries VIN; those rows read 2.0 V, VIN's 1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient.
 
-The cascode's gate in power-down with VIN falling first reached 2.0015 V at ss_cold, over its 1.98 V, while the VIN detector switched the regulator off at 1.10 V: as VIN fell from 1.2 to 1.0 V the regulator lost its headroom and the loop drove the pass device's gate up to 2.03 V before the detector acted, and the cascode bias followed it, as it must to follow a load step. The detector now switches off at 1.185 V, where the regulator can no longer hold 1.2 V anyway, and the row reads 1.818 V (`doc/notes/cascode_bias.rst`). The plan's ceiling at 1.95 V from a ratio of VREF is not built.
+The power-down rows are read on the `power_down` bench, whose only load is 24 kΩ (50 uA). At that load the cascode's gate stays under its 1.98 V, 1.818 V at most (ss_cold, VIN falling first). With 10 mA drawn and VIN falling first it does not. The same deck with 120 Ω in place of 24 kΩ, run by `signoff sim` at each corner on the extracted macro of commit 65c79d1, with the deck changed in a copy outside the project, read the gate at 2.083 V at tt, 2.099 V at ss_cold, 2.086 V at ss_hot and 2.063 V at ff_hot. At 10 mA the follower and the cascode need more headroom, so the regulator loses its output earlier as VIN falls, and the loop drives the pass device's gate up before the VIN detector switches it off. The cascode bias follows the gate, as it must in a load step, and its capacitor holds the peak. In those runs the pass device's gate-source voltage reached 1.00 to 1.06 V and no thin-oxide device carried more than 1.70 V, because the cascode's source and drain fall with VIN. The 1.98 V is the project's own row, not a limit of the specification, and the miss stands in `signoff/pending`. The plan's ceiling at 1.95 V from a ratio of VREF is not built.
 
 The gain margin and the output noise at each corner, from the same run:
 
@@ -150,7 +150,7 @@ Magic counts the coupling between metal 4 and metal 3 across the output capacito
 
 The planted faults, all caught in the same run: the off state's gate hold returned to VSS instead of VOUT, in the discharge cell's schematic and layout script, fails gate_below_output_enable (−0.900 V at ss_cold, all four corners outside); Cc returned to the feedback-side split node, in both the schematic and the layout script, fails the phase-margin row (in 7 of 8 runs the loop gain never crosses unity, so no margin is printed); the output capacitor's bottom plate tied to VIN, in the core's schematic and layout script, fails model_agreement (53.5 dB at ss_hot, 50 uA, all eight cases outside); the cascode gate's capacitor left out of the cascode bias's schematic and layout script fails psrr_10mhz_target (18.9 dB at ss_hot, 10 mA, 8 of 12 cases outside); one unit of the common-centroid pair wired to the wrong input in the amplifier's layout script fails LVS in its configuration; the strap between `fb_div` and `fb_amp` left out of the macro fails the macro's LVS.
 
-`signoff/pending`, which CI prints, holds the two missed design targets above and the current limit, the EN deglitch, the power-good output and the chip-flow views, which are not built yet. The datasheet, with the cascode, the model's comparison, the modes and the curves, is `doc/datasheet.md`. The crossings of the corners (fast devices with both rails low and at −40 °C, each process corner with the opposite passives) were rerun with the cascode by the commands of `make crossings` on the circuits of commit 394dbd2, and their figures are in `doc/design_review.rst`.
+`signoff/pending`, which CI prints, holds the two missed design targets above, the cascode gate's power-down row at 10 mA, and the current limit, the EN deglitch, the power-good output and the chip-flow views, which are not built yet. The datasheet, with the cascode, the model's comparison, the modes and the curves, is `doc/datasheet.md`. The crossings of the corners (fast devices with both rails low and at −40 °C, each process corner with the opposite passives) were rerun with the cascode by the commands of `make crossings` on the circuits of commit 394dbd2, and their figures are in `doc/design_review.rst`.
 
 ## Ports
 
@@ -158,7 +158,7 @@ The planted faults, all caught in the same run: the off state's gate hold return
 |---|---|---|---|---|
 | VIN | metal 5, bottom edge, right | supply | 1.62 to 1.98 V | pass device drain, the rail whose ripple is rejected |
 | VAUX | metal 4, left edge | supply | 2.97 to 3.63 V | bias and error amplifier |
-| VREF | metal 3, bottom edge | input | 0.600 V from about 10 kΩ | reference from the host bandgap, a gate input only |
+| VREF | metal 3, bottom edge | input | 0.600 V from about 10 kΩ | reference from the host bandgap, a gate input at DC; each time the regulator starts (EN rising, or VIN returning past the detector) the amplifier's reference input, 9.8 pF, charges from this pin through the soft start's follower |
 | EN | metal 1, left edge | input | 0 to 1.98 V, on at 1.2 V and above, off at 0.5 V and below | enable from the host's 1.8 V logic, weak pull-down (about 0.4 uA at 1.8 V), so that an open pin means off; tie it to VIN for a regulator that is always on |
 | VOUT | metal 5, right edge | output | 1.2 V, 0 to 10 mA (specified 50 uA to 10 mA) | regulated output with 226 pF on chip |
 | VSS | metal 5, bottom edge, left | ground | 0 V | |

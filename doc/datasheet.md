@@ -44,7 +44,7 @@ The lineage of this design used a charge pump above the input rail and a pre-reg
 |---|---|---|---|---|
 | VIN | metal 5, bottom edge at the right | supply | 1.62 to 1.98 V | pass device drain, the rail whose ripple is rejected |
 | VAUX | metal 4, left edge | supply | 2.97 to 3.63 V | bias and error amplifier |
-| VREF | metal 3, bottom edge | input | 0.600 V from about 10 kohm | reference from the host bandgap, a gate input only |
+| VREF | metal 3, bottom edge | input | 0.600 V from about 10 kohm | reference from the host bandgap, a gate input at DC; each time the regulator starts (EN rising, or VIN returning past the detector) the amplifier's reference input, 9.8 pF, charges from this pin through the soft start's follower |
 | EN | metal 1, left edge | input | 0 to 1.98 V | enable from the host's 1.8 V logic: on at 1.2 V and above, off at 0.5 V and below, weak pull-down |
 | VOUT | metal 5, right edge | output | 1.2 V, 0 to 10 mA (specified 50 uA to 10 mA) | regulated output with 226 pF on chip |
 | VSS | metal 5, bottom edge at the left | ground | 0 V | |
@@ -104,8 +104,8 @@ Minimum, typical and maximum are taken over the four corners below, and for the 
 | Bias settling | 1 ms ramp, ss_cold, 30 mismatch samples | 0 us | | 0 us | ≤ 10 us | extracted macro |
 | Bias current | operating point from zero current, ss_cold and ff_hot | 2.80 uA | | 5.72 uA | 2.2 to 7.5 uA | extracted macro |
 | Gate-source voltage | power-up, either order | 0.40 V | 0.46 to 0.69 V | 0.71 V | ≤ 1.8 V | extracted macro |
-| Gate-source voltage | power-down, either order | 0.30 V | 0.65 V | 0.75 V | ≤ 1.8 V | extracted macro |
-| Lowest VOUT | power-down, either order | −3.6 mV | −0.3 mV | 0 mV | ≥ −0.2 V | extracted macro |
+| Gate-source voltage | power-down, either order, 50 uA | 0.30 V | 0.65 V | 0.75 V | ≤ 1.8 V | extracted macro |
+| Lowest VOUT | power-down, either order, 50 uA | −3.6 mV | −0.3 mV | 0 mV | ≥ −0.2 V | extracted macro |
 | Clamp current | largest operating gate-source voltage | 0.0006 uA | 0.012 uA | 0.102 uA | ≤ 1 uA | extracted macro |
 | Clamp current | ff_hot, 30 mismatch samples | 0.093 uA | | 0.109 uA | ≤ 1 uA | extracted macro |
 | Output error in the whole-macro run | power-up, load and line steps | 0.048 % | 0.100 % | 0.254 % | ≤ 3 % | extracted macro |
@@ -145,7 +145,7 @@ The cascode's gate comes from `viel_cbias`. No fixed level serves the whole load
 
 At VIN = 1.62 V and 10 mA the cascode keeps 0.24 to 0.26 V across itself at ss_hot and 0.29 to 0.31 V at ss_cold, and the follower 0.15 to 0.18 V at ss_hot and 0.10 to 0.12 V at ss_cold, the least over the load range in each of the 30 mismatch samples (`dc` bench, printed, no row reads them). At ss_cold the follower's 0.10 V is the least of any corner; the rejection rows hold there (48.2 dB at 1 MHz and 10 mA), and the output over mismatch at VIN = 1.62 V stays within 1.1931 to 1.2036 V. In the macro the cascode's gate stands 0.08 to 0.10 V above the pass device's gate at ss_cold, 0.13 to 0.16 V at ss_hot, 0.11 to 0.14 V at tt and 0.15 to 0.18 V at ff_hot, which is the temperature dependence the follower's saturation voltage asks for.
 
-While EN is low a diode and a switch hold the cascode's gate at about a threshold (0.28 to 0.39 V), and a long native from VIN with its gate on VREF keeps it above about 0.3 V as EN rises. The pass device's drain then sits about a threshold below that level, and no thin-oxide device carries more than 1.575 V over an EN cycle (ff_hot). In power-up and power-down VAUX, and with it the cascode's gate, may be absent, and the cascode's gate-drain oxide then carries VIN: at most 1.979 V in power-up (ff_hot, VIN first) and 1.657 V in power-down, under the 2.0 V rows (1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient). The cascode's gate stays under 1.98 V in steady operation (1.960 V at most, ss_cold and 10 mA), over an EN cycle, in power-up and in power-down (1.818 V at most, ss_cold with VIN falling first). There it once reached 2.0015 V, while the loop drove the pass device's gate up as VIN collapsed below 1.2 V; the VIN detector now switches the regulator off at 1.185 V, before that. The planned ceiling at 1.95 V from VREF is not built.
+While EN is low a diode and a switch hold the cascode's gate at about a threshold (0.28 to 0.39 V), and a long native from VIN with its gate on VREF keeps it above about 0.3 V as EN rises. The pass device's drain then sits about a threshold below that level, and no thin-oxide device carries more than 1.575 V over an EN cycle (ff_hot). In power-up and power-down VAUX, and with it the cascode's gate, may be absent, and the cascode's gate-drain oxide then carries VIN: at most 1.979 V in power-up (ff_hot, VIN first) and 1.657 V in power-down at 50 uA, under the 2.0 V rows (1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient). The cascode's gate stays under 1.98 V in steady operation (1.960 V at most, ss_cold and 10 mA), over an EN cycle and in power-up. In power-down it stays under 1.98 V at 50 uA, the one load of the power-down bench (1.818 V at most, ss_cold with VIN falling first). With 10 mA drawn and VIN falling first it rises above 1.98 V at every corner, to 2.083 V at tt, 2.099 V at ss_cold, 2.086 V at ss_hot and 2.063 V at ff_hot (the power-down deck with 120 ohm in place of 24 kohm, `signoff sim` on the extracted macro of commit 65c79d1). At that load the regulator loses its output earlier as VIN falls, the loop drives the pass device's gate up before the VIN detector switches it off, and the bias follows the gate and holds the peak on its capacitor. In those runs no thin-oxide device carries more than 1.70 V, because the cascode's source and drain fall with VIN, and the pass device's gate-source voltage reaches 1.00 to 1.06 V. The planned ceiling at 1.95 V from VREF is not built.
 
 ![Rejection before and after the cascode](img/rejection_cascode.png)
 
@@ -169,17 +169,17 @@ While off (EN low, or VIN below the falling threshold), the bias generator is he
 | VOUT peak over an EN cycle | 200 pF external | 1.1999 V | 1.2007 V | 1.2173 V | ≤ 1.236 V | extracted macro |
 | VOUT below 0.1 V after EN falls | 426 pF in all, 50 uA resistive load | 1.37 us | 1.41 us | 2.02 us | ≤ 50 us | extracted macro |
 | Gate − VOUT, least | once EN falls | −66 mV | −19 mV | | ≥ −0.3 V | extracted macro |
-| Gate − VOUT, least | power-up and power-down, both orders | −30 mV | | | ≥ −0.3 V | extracted macro |
-| VOUT − VIN, largest | power-up and power-down, both orders | | | 34 mV | ≤ 0.3 V | extracted macro |
+| Gate − VOUT, least | power-up and power-down, both orders, power-down at 50 uA | −30 mV | | | ≥ −0.3 V | extracted macro |
+| VOUT − VIN, largest | power-up and power-down, both orders, power-down at 50 uA | | | 34 mV | ≤ 0.3 V | extracted macro |
 | Output deviation, VIN dips to 1.3 V for 5 us | 10 mA, EN tied to VIN, no restart at any corner | 9.4 mV | 15.1 mV | 23.7 mV | ≤ 24 mV | extracted macro |
 | Gate-source voltage, EN toggled at 100 kHz | 120 ohm and 200 pF on VOUT | 0.05 V | 0.51 V | 0.66 V | ≤ 1.8 V | extracted macro |
 | Lowest VOUT, EN toggled at 100 kHz | 120 ohm and 200 pF on VOUT | −0.02 mV | | | ≥ −0.2 V | extracted macro |
 | Largest voltage across a thin-oxide device | EN cycle, pass device and cascode, no load, 50 uA and 10 mA | 1.125 V | 1.359 V (no load) | 1.575 V (ff_hot, 10 mA) | ≤ 1.8 V (row at no load: 1.458 V) | extracted macro |
-| Largest voltage across a thin-oxide device | power-up and power-down, either order | 1.182 V | 1.771 V (power-up, VIN first) | 1.979 V | ≤ 2.0 V | extracted macro |
+| Largest voltage across a thin-oxide device | power-up and power-down, either order, power-down at 50 uA | 1.182 V | 1.771 V (power-up, VIN first) | 1.979 V | ≤ 2.0 V | extracted macro |
 | Cascode's gate, highest | EN cycle and power-up, 50 uA and 10 mA | 1.667 V | 1.936 V (10 mA) | 1.960 V | ≤ 1.98 V | extracted macro |
-| Cascode's gate, highest | power-down, either order | 1.667 V | 1.755 V (VIN first) | 1.818 V (ss_cold, VIN first) | ≤ 1.98 V | extracted macro |
+| Cascode's gate, highest | power-down, either order, 50 uA (above 1.98 V at 10 mA with VIN first) | 1.667 V | 1.755 V (VIN first) | 1.818 V (ss_cold, VIN first) | ≤ 1.98 V | extracted macro |
 
-The off current is mostly the pass device's leakage at zero gate-source voltage and the cascode bias's floor and hold (`doc/notes/off_current.rst` gives the budget by part, on the schematic). While off, the cascode bias holds the cascode's gate at about a threshold, so the pass device's drain sits about a threshold below it instead of at VIN, and every thin-oxide device stays under 1.8 V with both rails up. In power-up and power-down VAUX may be absent, and with it the cascode's gate, so the cascode's gate-drain oxide carries VIN: 1.979 V at ff_hot with VIN first, under the 2.0 V rows (1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient). The three off states tried before the cascode are recorded in `doc/notes/thin_oxide_off_state.rst`. In power-down with VIN falling first at ss_cold, the cascode's gate reaches 2.0015 V for a few microseconds (see the note on the cascode bias); the cascode's own oxide then carries about 1.0 V, since its source and drain have fallen with VIN.
+The off current is mostly the pass device's leakage at zero gate-source voltage and the cascode bias's floor and hold (`doc/notes/off_current.rst` gives the budget by part, on the schematic). While off, the cascode bias holds the cascode's gate at about a threshold, so the pass device's drain sits about a threshold below it instead of at VIN, and every thin-oxide device stays under 1.8 V with both rails up. In power-up and power-down VAUX may be absent, and with it the cascode's gate, so the cascode's gate-drain oxide carries VIN: 1.979 V at ff_hot with VIN first, under the 2.0 V rows (1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient). The three off states tried before the cascode are recorded in `doc/notes/thin_oxide_off_state.rst`.
 
 ![Modes](img/curve_modes.png)
 
