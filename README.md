@@ -101,7 +101,7 @@ Project rows of the modes, from the same run:
 
 The thin-oxide row of the EN cycle, out of reach before the cascode (three attempts recorded in `doc/records` and `doc/notes/thin_oxide_off_state.rst`), is met: while the regulator is off, the cascode bias holds the cascode's gate at about a threshold, so the pass device's drain sits about a threshold below it instead of at VIN. In power-up and power-down VAUX may be absent, and with it the cascode's gate, so the cascode's gate-drain oxide carries VIN; those rows read 2.0 V, VIN's 1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient.
 
-The power-down rows are read on the `power_down` bench, whose only load is 24 kΩ (50 uA). At that load the cascode's gate stays under its 1.98 V, 1.818 V at most (ss_cold, VIN falling first). With 10 mA drawn and VIN falling first it does not. The same deck with 120 Ω in place of 24 kΩ, run by `signoff sim` at each corner on the extracted macro of commit 65c79d1, with the deck changed in a copy outside the project, read the gate at 2.083 V at tt, 2.099 V at ss_cold, 2.086 V at ss_hot and 2.063 V at ff_hot. At 10 mA the follower and the cascode need more headroom, so the regulator loses its output earlier as VIN falls, and the loop drives the pass device's gate up before the VIN detector switches it off. The cascode bias follows the gate, as it must in a load step, and its capacitor holds the peak. In those runs the pass device's gate-source voltage reached 1.00 to 1.06 V and no thin-oxide device carried more than 1.70 V, because the cascode's source and drain fall with VIN. The 1.98 V is the project's own row, not a limit of the specification, and the miss stands in `signoff/pending`. The plan's ceiling at 1.95 V from a ratio of VREF is not built.
+The power-down rows are read on the `power_down` bench, whose only load is 24 kΩ (50 uA). At that load the cascode's gate stays under its 1.98 V, 1.818 V at most (ss_cold, VIN falling first). With 10 mA drawn and VIN falling first it rises above 1.98 V at every corner, 2.063 to 2.099 V, in the same deck with 120 Ω in place of 24 kΩ, run by `signoff sim` at each corner on the extracted macro of commit 65c79d1 with the deck changed in a copy outside the project. The datasheet's cascode section gives the cause. The 1.98 V is the project's own row, not a limit of the specification, and the miss stands in `signoff/pending`. The plan's ceiling at 1.95 V from a ratio of VREF is not built.
 
 The gain margin and the output noise at each corner, from the same run:
 

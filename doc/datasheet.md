@@ -145,7 +145,7 @@ The cascode's gate comes from `viel_cbias`. No fixed level serves the whole load
 
 At VIN = 1.62 V and 10 mA the cascode keeps 0.24 to 0.26 V across itself at ss_hot and 0.29 to 0.31 V at ss_cold, and the follower 0.15 to 0.18 V at ss_hot and 0.10 to 0.12 V at ss_cold, the least over the load range in each of the 30 mismatch samples (`dc` bench, printed, no row reads them). At ss_cold the follower's 0.10 V is the least of any corner; the rejection rows hold there (48.2 dB at 1 MHz and 10 mA), and the output over mismatch at VIN = 1.62 V stays within 1.1931 to 1.2036 V. In the macro the cascode's gate stands 0.08 to 0.10 V above the pass device's gate at ss_cold, 0.13 to 0.16 V at ss_hot, 0.11 to 0.14 V at tt and 0.15 to 0.18 V at ff_hot, which is the temperature dependence the follower's saturation voltage asks for.
 
-While EN is low a diode and a switch hold the cascode's gate at about a threshold (0.28 to 0.39 V), and a long native from VIN with its gate on VREF keeps it above about 0.3 V as EN rises. The pass device's drain then sits about a threshold below that level, and no thin-oxide device carries more than 1.575 V over an EN cycle (ff_hot). In power-up and power-down VAUX, and with it the cascode's gate, may be absent, and the cascode's gate-drain oxide then carries VIN: at most 1.979 V in power-up (ff_hot, VIN first) and 1.657 V in power-down at 50 uA, under the 2.0 V rows (1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient). The cascode's gate stays under 1.98 V in steady operation (1.960 V at most, ss_cold and 10 mA), over an EN cycle and in power-up. In power-down it stays under 1.98 V at 50 uA, the one load of the power-down bench (1.818 V at most, ss_cold with VIN falling first). With 10 mA drawn and VIN falling first it rises above 1.98 V at every corner, to 2.083 V at tt, 2.099 V at ss_cold, 2.086 V at ss_hot and 2.063 V at ff_hot (the power-down deck with 120 ohm in place of 24 kohm, `signoff sim` on the extracted macro of commit 65c79d1). At that load the regulator loses its output earlier as VIN falls, the loop drives the pass device's gate up before the VIN detector switches it off, and the bias follows the gate and holds the peak on its capacitor. In those runs no thin-oxide device carries more than 1.70 V, because the cascode's source and drain fall with VIN, and the pass device's gate-source voltage reaches 1.00 to 1.06 V. The planned ceiling at 1.95 V from VREF is not built.
+While EN is low a diode and a switch hold the cascode's gate at about a threshold (0.28 to 0.39 V), and a long native from VIN with its gate on VREF keeps it above about 0.3 V as EN rises. The pass device's drain then sits about a threshold below that level, and no thin-oxide device carries more than 1.575 V over an EN cycle (ff_hot). In power-up and power-down VAUX, and with it the cascode's gate, may be absent, and the cascode's gate-drain oxide then carries VIN: at most 1.979 V in power-up (ff_hot, VIN first) and 1.657 V in power-down at 50 uA, under the 2.0 V rows (1.98 V, which the specification counts within the thin-oxide limits, plus 20 mV of transient). The cascode's gate stays under 1.98 V in steady operation (1.960 V at most, ss_cold and 10 mA), over an EN cycle and in power-up. In power-down it stays under 1.98 V at 50 uA, the one load of the power-down bench (1.818 V at most, ss_cold with VIN falling first). With 10 mA drawn and VIN falling first it rises above 1.98 V at every corner, to 2.083 V at tt, 2.099 V at ss_cold, 2.086 V at ss_hot and 2.063 V at ff_hot (the power-down deck with 120 ohm in place of 24 kohm, `signoff sim` on the extracted macro of commit 65c79d1). At that load the regulator loses its output earlier as VIN falls, the loop drives the pass device's gate up before the VIN detector switches it off, and the bias follows the gate and holds the peak on its capacitor. In those runs the follower's and the cascode's oxide carry at most 1.70 V, because the cascode's source and drain fall with VIN, and the pass device's gate-source voltage reaches 1.00 to 1.06 V. The planned ceiling at 1.95 V from VREF is not built.
 
 ![Rejection before and after the cascode](img/rejection_cascode.png)
 
